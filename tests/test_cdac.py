@@ -1,0 +1,32 @@
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "circuits"))
+import cdac  # noqa: E402
+
+
+def test_committed_netlist_is_the_generated_one():
+    assert (ROOT / "circuits" / "cdac.spice").read_text() == cdac.netlist()
+
+
+def test_binary_units_and_dummy():
+    units = Counter()
+    for line in cdac.netlist().splitlines():
+        match = re.match(r"XC(\w+)_\d+ TOP bottom_(\w+) cap_cmim w=1\.15u l=1\.15u$", line)
+        if match:
+            assert match.group(1) == match.group(2)
+            units[match.group(1)] += 1
+    assert units["dummy"] == 1
+    assert all(units[str(bit)] == 2 ** bit for bit in range(10))
+    assert sum(units.values()) == 1024
+
+
+def test_every_plate_has_its_switches():
+    text = cdac.netlist()
+    for name in ["dummy"] + [str(bit) for bit in range(10)]:
+        assert f"XMtn_{name} VIN track_{name} bottom_{name} " in text
+        assert f"XMgnd_{name} bottom_{name} gnd_{name} VSS " in text
+        assert (f"XMref_{name} VREF ref_gate_bar_{name} bottom_{name} " in text) == (name != "dummy")
