@@ -1,0 +1,109 @@
+PTAT core loop gain, Tian probe at the amplifier output
+
+* supply
+Vsup SUP 0 {vdd}
+Rsup SUP VDD 100
+Vgnd VSS 0 0
+
+* front end, loop broken between the amplifier output (GPA) and the mirror line (GP)
+Xcore GP VQ1 VR1 BIAS VDD VSS ptat_core
+Xamp VQ1 VR1 BIAS GPA VDD VSS ptat_amp
+Xstart GP VR1 BIAS VDD VSS startup
+Xout VDD VSS GP VPTAT VBE ptat_out
+Vprobe GP GPA dc 0 ac 0
+Iprobe 0 GPA dc 0 ac 0
+
+* SAR array and wire on each output, and a test current into VPTAT
+XCP VPTAT VSS cap_cmim w=40u l=40u
+XCB VBE VSS cap_cmim w=40u l=40u
+Itest 0 VPTAT dc 0 ac 0
+
+.options method=gear reltol=1e-4
+.save GP GPA VQ1 VR1 VPTAT xcore.VQ2 xamp.D1 xamp.X xamp.TAIL i(Vprobe)
+
+.control
+let state = vector(2)
+let found = vector(8)
+op
+let vds_left = v(xamp.D1) - v(xamp.TAIL)
+let vds_right = v(xamp.X) - v(xamp.TAIL)
+let pair_vds_mv = 1000 * min(vds_left, vds_right)
+let offset_uv = 1e6 * (v(VR1) - v(VQ1))
+let r1_drop_mv = 1000 * (v(VR1) - v(xcore.VQ2))
+let found[5] = offset_uv
+
+* The operating point must be the running core: inputs balanced and about UT ln 8 across R1.
+* A plain .op can land on a false low-current solution, and then the bench prints no margin.
+let r1_drop_ratio = r1_drop_mv / (1000 * 8.617e-5 * ($temp + 273.15) * ln(8))
+if abs(offset_uv) < 5000 and r1_drop_ratio > 0.75 and r1_drop_ratio < 1.25
+  let state[0] = 1
+end
+let tail_vds_mv = 1000 * v(xamp.TAIL)
+echo "pair_vds_mv = $&pair_vds_mv"
+echo "tail_vds_mv = $&tail_vds_mv"
+echo "r1_drop_mv = $&r1_drop_mv"
+
+* voltage injection
+alter Vprobe acmag=1
+ac dec 40 0.1 1g
+let vx = v(GPA)
+let vy = v(GP)
+let ampgain = v(GPA) / (v(VR1) - v(VQ1))
+let ampmag = mag(ampgain)
+
+* current injection
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 40 0.1 1g
+let iprobe = i(Vprobe)
+let tv = -ac1.vx / ac1.vy
+let ti = -(1 + iprobe) / iprobe
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loopmag = mag(loop)
+let loopdb = db(loop)
+let loopphase = 180 / pi * cph(loop)
+let ampdb = db(ac1.ampgain)
+let ampmag = ac1.ampmag
+
+meas ac ugf_hz when loopmag=1 fall=1
+meas ac phase_at_ugf find loopphase when loopmag=1 fall=1
+meas ac dc_gain_db find loopdb at=0.1
+meas ac amp_gain_db find ampdb at=0.1
+meas ac amp_ugf_hz when ampmag=1 fall=1
+let found[0] = ugf_hz
+let found[1] = phase_at_ugf
+let found[2] = dc_gain_db
+let found[3] = amp_gain_db
+let found[4] = amp_ugf_hz
+
+* output impedance of VPTAT with its load
+alter Iprobe acmag=0
+alter Itest acmag=1
+ac dec 40 0.1 1g
+let zout = mag(v(VPTAT))
+meas ac rout_ohm find zout at=0.1
+let corner = zout / rout_ohm - 0.7071
+meas ac pole_hz when corner=0 fall=1
+let found[6] = rout_ohm
+let found[7] = pole_hz
+
+if state[0] = 1
+  let phase_margin_deg = 180 + found[1]
+  let ugf_khz = found[0] / 1000
+  let dc_gain_db = found[2]
+  let amp_gain_db = found[3]
+  let amp_ugf_khz = found[4] / 1000
+  let offset_uv = found[5]
+  let vptat_rout_kohm = found[6] / 1000
+  let vptat_tau_ns = 1e9 / (2 * pi * found[7])
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "ugf_khz = $&ugf_khz"
+  echo "dc_gain_db = $&dc_gain_db"
+  echo "amp_gain_db = $&amp_gain_db"
+  echo "amp_ugf_khz = $&amp_ugf_khz"
+  echo "offset_uv = $&offset_uv"
+  echo "vptat_rout_kohm = $&vptat_rout_kohm"
+  echo "vptat_tau_ns = $&vptat_tau_ns"
+end
+.endc
+.end
