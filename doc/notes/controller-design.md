@@ -1,0 +1,166 @@
+# SAR controller
+
+The controller (`rtl/sar_ctrl.sv`) runs both conversions of a pair, makes the SAR search and hands the codes to the
+host. A free-running 5-bit count splits the pair into 32 cycles of the 10 MHz clock: VPTAT is converted in counts 0 to
+15 (`sel` = 1) and VBE in counts 16 to 31 (`sel` = 0). The RTL is simulated in Icarus around a model of the analog
+part, and Yosys maps it to the kit's standard cells. That netlist, not the RTL, runs on transistors in the
+whole-sensor bench, so its supply current is counted and no ideal bridge sits between the logic and the switches.
+
+## Ports
+
+| port | dir | description |
+|---|---|---|
+| clk | in | 10 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| cmp | in | comparator answer, 1 when the trial code is too high (VIN below the trial's DAC voltage) |
+| sel | out | input mux, 1 for VPTAT and 0 for VBE |
+| track | out | bottom plates on VIN |
+| top_sample | out | DAC top plate shorted to VCM, VCM divider stiff |
+| boost | out | VCM held hard while the bottom plates take the preset |
+| ln | out | low-noise mode of the comparator |
+| cmp_clk | out | comparator clock, high while the comparator evaluates |
+| dac[9:0] | out | trial code on the bottom plates |
+| dout[9:0] | out | last code |
+| ch | out | channel of dout, 1 for VPTAT and 0 for VBE |
+| valid | out | high for one cycle when dout takes a new code, once the warm-up is over |
+
+In the SPICE netlist the ports are, in this order: `CLK RST_N CMP SEL TRACK TOP_SAMPLE BOOST LN CMP_CLK DAC0 ... DAC9
+DOUT0 ... DOUT9 CH VALID VDD VSS`.
+
+## Sequence of a conversion
+
+The cycle is the low four bits of the count. The first rising edge after `rst_n` rises starts cycle 0 of a VPTAT
+conversion.
+
+| edge | what happens |
+|---|---|
+| rising, cycle 0 | `sel` takes the channel, `dac` takes the preset, `top_sample` and `boost` rise, the previous code leaves on `dout` |
+| falling, cycle 0 | `boost` falls, `track` rises |
+| falling, cycle 4 | `top_sample` falls (the sampling instant) |
+| rising, cycle 5 | `track` falls, `dac` takes the first trial (512), the comparator enable rises |
+| falling, cycles 5 to 15 | `cmp_clk` rises and the comparator evaluates |
+| rising, cycles 6 to 15 and the next 0 | `cmp_clk` falls, `cmp` is read and `dac` takes the next trial |
+| rising, cycle 11 | `ln` rises (it falls at the next cycle 0) |
+
+`cmp_clk` is `~clk & cmp_en`, where the enable is registered on the rising edge. The enable therefore moves only while
+the inverted clock is low, and the gate passes whole low halves. `ln` also moves on rising edges, so it only changes
+while the comparator is in reset.
+
+The half-cycle outputs come from three registers: `window` (rising edge, high in cycles 0 to 4), `window_late` (the same
+window half a cycle later, falling edge) and `sampled` (falling edge of cycle 4 to falling edge of cycle 5). Then
+`boost = window & ~window_late`, `track = window & window_late` and `top_sample = window & ~sampled`. In each gate only one
+input moves at a time, so none of them can glitch.
+
+## Search
+
+Six fast decisions (cycles 5 to 10) find the 16-code segment s as a binary search of bits 9 to 4. Five low-noise
+decisions (cycles 11 to 15) then search the 32-code window from base = clamp(16 s - 8, 0, 992): with an offset o that
+starts at 0, the trial for j = 4 down to 0 is base + (o | 1 << j), and the bit is kept when `cmp` = 0. The code is
+base + o. A fast decision that is wrong by up to 8 LSB is corrected, because every kept trial T still satisfies
+VIN >= T - 8 and every dropped one VIN < T + 8.
+
+In the RTL this is written as a walk. Each decision moves the trial up by the next step when the bit is kept and down
+otherwise, with the steps 256, 128, 64, 32, 16, 8, 8, 4, 2, 1. The move after the last fast decision is taken from s
+directly, so the clamp of the window applies (first low-noise trial 16 for s = 0 and 1008 for s = 63). After the last
+decision the code is the trial, or the trial minus 1 when `cmp` = 1. One adder and subtractor serves every step. The
+first conversion of the transistor check below shows it:
+
+| cycle | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | code |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| trial | 512 | 256 | 384 | 320 | 288 | 304 | 296 | 288 | 292 | 290 | 289 | |
+| cmp | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 289 |
+
+Here s = 18, base = 280 and o = 9.
+
+## Presets, dout and valid
+
+The channels alternate, so when a conversion ends `dout` still holds the other channel's last code, which is the preset
+of the next conversion. `dout` therefore doubles as the preset store. Only the first VBE conversion after reset has no
+code of its own yet and starts from 512, as the first VPTAT conversion does.
+
+`dout` and `ch` take every new code and hold it until the next one. `valid` is high for one cycle with each new code
+once eight pairs (16 conversions, 25.6 us) have passed since reset. The PTAT core may need up to 20 us to settle and the
+first presets start from mid-scale. The codes of the warm-up still appear on `dout`, so a short transistor bench can read
+them.
+
+## Registers
+
+| register | bits | reset | edge | purpose |
+|---|---|---|---|---|
+| count | 5 | 31 | rising | pair count, so the first edge starts cycle 0 |
+| cmp_en | 1 | 0 | rising | comparator enable, cycles 5 to 15 |
+| ln | 1 | 0 | rising | low-noise mode, cycles 11 to 15 |
+| window | 1 | 0 | rising | cycles 0 to 4 |
+| window_late | 1 | 0 | falling | cycles 0 to 4, half a cycle later |
+| sampled | 1 | 0 | falling | falling edge of cycle 4 to falling edge of cycle 5 |
+| dac | 10 | 512 | rising | trial code and preset |
+| dout | 10 | 0 | rising | last code and next preset |
+| ch | 1 | 0 | rising | channel of dout |
+| valid | 1 | 0 | rising | new code after the warm-up |
+| warmup | 4 | 0 | rising | pairs since reset, up to 8 |
+
+Every register has the asynchronous reset. The kit's only flip-flops with a set are scan cells, so the registers that
+reset to 1 are mapped to reset flip-flops with inverters around them.
+
+## Netlist for the transistor benches
+
+`make rtl-netlist` runs `flow/synth.tcl` in Yosys (typical Liberty, `dfflibmap` and `abc`, with scan, latch, clock-gate,
+tristate and delay cells excluded) and `flow/netlist_to_spice.py`, which writes `build/rtl/sar_ctrl.spice` in the kit's
+pin order with the supplies on `VDD` and `VSS`. Every output has an `sg13g2_buf_2` and every input an `sg13g2_buf_8`,
+because the outputs drive switch drivers and the clock and reset fan out to all 36 registers. The design needs no tie
+cell. A bench includes the kit's `sg13g2_stdcell.spice` itself.
+
+| cells | count |
+|---|---|
+| sg13g2_dfrbpq_1 | 36 |
+| port buffers (buf_2, buf_8) | 31 |
+| logic | 177 |
+| total | 244 cells, 2342 transistors |
+
+## Verification
+
+| bench | command | result |
+|---|---|---|
+| self-checking bench around the model (`tests/logic/sar_ctrl_tb.sv`) | `make logic` | failures = 0 (13.2 million checks over about 16,900 conversions) |
+| reset test (`tests/logic/sar_ctrl_reset_tb.sv`) | `make logic` | unknown_outputs = 0 |
+| both benches on the Yosys netlist with the kit's cell models | `make logic-gates` | failures = 0, unknown_outputs = 0 |
+| netlist converter | `pytest tests/test_flow_netlist.py` | passes |
+
+The model is an ideal 10-bit DAC against the 1.0 V reference and a comparator that holds VIN from the falling edge of
+`top_sample` and can add an error to fast decisions. The bench compares each trial with the search written as above,
+and each code with floor(1024 VIN / VREF). Inputs are random, then swept in 0.05 LSB steps across the segment
+boundaries at 16, 32, 256, 496, 512, 528, 768, 992 and 1008 and near both ends of the range, each with no error, +8 LSB,
+-8 LSB and random errors up to 8 LSB on every fast decision. Errors up to 20 LSB are also run, where only the reference
+search is checked. It also checks the level of every output in every half cycle, that outputs move only at clock edges,
+`ln` only while `cmp_clk` is low, `valid` and `ch` around the warm-up, the preset at cycle 0, and the reset values after
+an asynchronous reset in the middle of a conversion. The reset test starts from power-up and from states poisoned with
+an unknown `cmp`, asserts and releases `rst_n` at random times, and counts outputs that are x or z afterwards. Both
+benches run in about 35 s.
+
+`tests/logic/sar_ctrl_tran.sp` runs the netlist on the kit's transistors (tt, 1.2 V, 27 degC) for the first two
+conversions and prints the levels of every half cycle, which match the sequence above. It is run from the project root
+with `ngspice -b tests/logic/sar_ctrl_tran.sp` after `make rtl-netlist`.
+
+| figure (sar_ctrl_tran.sp, tt) | value |
+|---|---|
+| clock to `sel`, `boost`, `track`, `top_sample`, `ln` | 0.35 to 0.47 ns |
+| clock to `cmp_clk` | 0.22 to 0.24 ns |
+| supply current, two conversions, each output loaded by an sg13g2_inv_1 | 13.3 uA (16 uW) |
+| run time, TMAX 10 ns | 6 min 46 s for 3.6 us |
+
+## OpenROAD flow
+
+`python3 flow/openroad/run.py` takes the RTL through the stock ihp-sg13g2 flow of OpenROAD-flow-scripts (configuration
+in `flow/openroad/`, run folder `build/openroad/`) with a 100 ns clock. The flow repairs the slow and fast corners
+together. The script then times the routed design with its extracted parasitics at each Liberty corner in a session of
+its own, with 5% early and late derates, and prints the worst of the two.
+
+| figure (flow/openroad/run.py) | value |
+|---|---|
+| setup_slack_ns | 6.691 (slow corner, `cmp` to `dac[9]`) |
+| hold_slack_ns | 0.108 (fast corner) |
+| route_violations | 0 |
+| run time | 1 min 35 s on two cores |
+
+The SDC lets `cmp` arrive up to 40 ns after the falling edge. The worst setup path then leaves 6.7 ns, so the
+comparator's answer must be settled about 3.3 ns before the rising edge at the slow corner.
