@@ -9,9 +9,11 @@ BITS = 10
 
 # VIN transmission gate (n, p) widths in um, by bit; the rest take the smallest
 TRACK_SWITCH = {9: (4.0, 8.0), 8: (2.0, 4.0), 7: (1.0, 2.0), 6: (0.5, 1.0)}
-# VREF PMOS and VSS NMOS widths in um, by bit
-REFERENCE_SWITCH = {9: 2.0, 8: 1.0, 7: 0.5}
-GROUND_SWITCH = {9: 1.0, 8: 0.5}
+# VREF PMOS and VSS NMOS widths in um per unit. The comparator's kickback reaches TOP in a fraction of a
+# nanosecond, and the bottom plates must hold still at that time scale, or TOP takes more of the kick than VCM and
+# the fast decisions see an offset of 10 mV. About 50 Ohm behind the 512 units keeps each slice near 50 ps.
+REFERENCE_WIDTH_PER_UNIT = 0.1
+GROUND_WIDTH_PER_UNIT = 0.025
 SMALLEST = 0.3
 
 
@@ -20,6 +22,10 @@ def mos(name, drain, gate, source, bulk, kind, width):
     perimeter = 2 * (width + 0.34)
     return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l=0.13u "
             f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u")
+
+
+def switch_width(units, per_unit):
+    return max(SMALLEST, round(units * per_unit, 2))
 
 
 def slice_lines(bit):
@@ -50,9 +56,9 @@ def slice_lines(bit):
     lines.append(mos(f"XMtp_{name}", "VIN", f"track_gate_bar_{name}", plate, "VDD", "pmos", p_track))
     if bit is not None:
         lines.append(mos(f"XMref_{name}", "VREF", f"ref_gate_bar_{name}", plate, "VDD", "pmos",
-                         REFERENCE_SWITCH.get(bit, SMALLEST)))
+                         switch_width(units, REFERENCE_WIDTH_PER_UNIT)))
     lines.append(mos(f"XMgnd_{name}", plate, f"gnd_{name}", "VSS", "VSS", "nmos",
-                     GROUND_SWITCH.get(bit, SMALLEST)))
+                     switch_width(units, GROUND_WIDTH_PER_UNIT)))
 
     # units
     lines += [f"XC{name}_{index} TOP {plate} cap_cmim {UNIT}" for index in range(units)]
