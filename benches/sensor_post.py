@@ -15,6 +15,8 @@ VCM_DESIGN = 0.6
 READ_DELAY = 1.175e-6
 # the last low-noise decision ends at the rising edge that follows cycle 15
 LAST_DECISION = 1.15e-6
+# a running front end keeps both nodes inside this range at every corner; outside it the core has not started
+FRONT_END_RANGE = (0.3, 0.9)
 
 
 class MeasureError(Exception):
@@ -139,6 +141,10 @@ def figures(waves, supply, reference):
     if {record["channel"] for record in last_pair} != {"ptat", "vbe"}:
         raise MeasureError("the last two conversions are not one of each channel")
     by_channel = {record["channel"]: record for record in last_pair}
+    for record in last_pair:
+        low, high = FRONT_END_RANGE
+        if not low <= record["voltage"] <= high:
+            raise MeasureError(f"{record['channel']} node at {record['voltage']:.3f} V: the front end is not running")
 
     # the pair's 32 cycles start at the rising edge of its first cycle 0
     pair_start = last_pair[0]["instant"] - 4.5 * PERIOD

@@ -168,3 +168,9 @@ def test_wrong_channel_flag_fails():
     waves["ch"] = SUPPLY - waves["ch"]
     with pytest.raises(sensor_post.MeasureError):
         sensor_post.figures(waves, SUPPLY, REFERENCE)
+
+
+def test_dead_front_end_fails():
+    # a core that never started leaves VPTAT near 0 V, where code 0 would match its ideal code
+    with pytest.raises(sensor_post.MeasureError):
+        sensor_post.figures(waveform([0, 0, 0, 716], vptat=0.0), SUPPLY, REFERENCE)

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation against the requirements and the
+kit's model cards. Nothing was simulated in either review. Each finding below gives the failing case the reviewers
+worked through, its severity, what we changed, and the bench or test that now covers it. R1 to R7 come from the first
+review and S1 to S5 from the second.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With only 4 + 2 + 1 LSB behind the last fast decision, a fast error is never repaired. About 0.6 mV of fast
+       noise and a fast-minus-low-noise offset near 3.6 mV sigma turn a 1.8 mV error into a 2 LSB code error at
+       typical, about 3 degC on a 7 mV sample.
+     - blocker
+     - Eleven decisions: six fast ones find a 16-code segment, and five low-noise ones search a 32-code window that
+       starts 8 codes below it. Fast errors up to 8 LSB are corrected with the binary array unchanged.
+     - Controller testbench (sweep across segment boundaries with injected fast errors); model row on mismatch
+       samples (pending).
+   * - R2
+     - An NMOS pass switch between P and its mode capacitor charges it only to VDD - Vtn and conducts only after P
+       has fallen by Vtn. Qint stays near 40 fC and the noise estimate reads about 185 uV at slow_hot.
+     - blocker
+     - The mode capacitor's top plate sits on P (and Q), and the NMOS switch takes its lower plate to VSS. LN changes
+       only while the latch resets.
+     - comparator_ln prints the mode-capacitor voltage at the end of reset and Qint in each mode.
+   * - R3
+     - Each channel change dumps half of VBE - VPTAT onto a weak VCM reservoir, which a 1 uA divider cannot restore in
+       the tracking time. VCM alternates between about 0.42 and 0.58 V at slow_cold and is still moving at the
+       sampling instant.
+     - major
+     - The divider is stiff (about 20 uA) only while tracking, and TOP_SAMPLE opens it together with the top plate.
+       VCM sits near 0.6 V.
+     - sensor prints VCM at each sampling instant against 0.6 V and its drift to the last decision.
+   * - R4
+     - Holding the other channel's code, the array makes VIN follow a 0.4 V step, which the VBE leg slews for
+       330 ns, and the VPTAT node settles to 0.25 LSB only at the end of tracking.
+     - major
+     - The bottom plates are preset to this channel's previous code before they move to VIN, so VIN follows a step
+       of a few LSB. The first pair after reset starts from mid-scale and is not flagged VALID.
+     - sensor prints VIN minus the node voltage at each sampling instant in LSB, for both channel orders, and the
+       VALID pulses of the run; the controller testbench checks the preset.
+   * - R5
+     - A trim at 0 and 90 degC extrapolates every error to the ends. Quantisation was undercounted, DAC mismatch had
+       no line, and a 1.14 um unit breaks the MIM area rule.
+     - major
+     - Trim at -40 and 125 degC, each point averaged over 16 pairs, a 1.15 um unit and a DAC-mismatch line. The
+       budget closes at 2.75 degC.
+     - Model rows (pending).
+   * - R6
+     - At slow_cold the amplifier's input common mode is VBE near 0.79 V. A long-L pair and a diode PMOS load leave
+       only 45 to 85 mV across the pair at 1.08 V.
+     - major
+     - A weak-inversion PMOS load with large W and an input pair in moderate inversion keep 100 mV across the pair.
+     - loop prints the pair's drain-source voltage and the DC loop gain beside the phase margin at every corner.
+   * - R7
+     - The CI time budget left out the reruns of the planted faults and the benches run on each mismatch sample.
+     - major
+     - Counted bisection for offsets, the whole-sensor pair only at the four corners, and faults aimed at short
+       benches.
+     - CI prints the time of each bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At -40 degC the preset moves the bottom plates by 0.4 V while TOP is shorted to VCM, which puts 0.9 pC on
+       VCM. A 12 kOhm divider leaves VCM 52 mV low when the plates move to VIN, and its recovery through the array
+       pulls the 60 kOhm VPTAT node, leaving VIN about 8 mV off after 400 ns.
+     - major
+     - A second divider of about 2 kOhm (BOOST) holds VCM during the 50 ns preset only, so VCM has recovered before
+       the plates reach VIN. The VCM reservoir equals the array (2.2 pF), so comparator kickback stays common mode.
+     - sensor prints VIN minus the node voltage and the VCM error at each sampling instant.
+   * - S2
+     - With only the first pair suppressed, VALID rises 4.8 us after reset while the PTAT core may still be
+       starting, and the second pair at 125 degC is still 1.5 LSB low from the mid-scale preset.
+     - major
+     - VALID stays low for the first eight pairs after reset (25.6 us). The datasheet states that RST_N is released
+       only once VDD and VREF are in range.
+     - Controller testbench; sensor prints the VALID pulses of its two pairs (none).
+   * - S3
+     - A start-up bench that reads the final current at the end of the same transient passes a core that never
+       starts, because the current then equals itself.
+     - major
+     - The final value comes from a separate operating point, which must lie near UT ln 8 / R1 (R1 measured at the
+       corner), and the bench prints nothing when the ramped core does not reach it.
+     - startup.
+   * - S4
+     - After a low-noise decision the lower plates of the mode capacitors sit at VSS. In the next fast decision P
+       pulls the floating lower plate below VSS until the NMOS switch conducts, so the MSB decision of every
+       conversion sees 340 fF.
+     - major
+     - In fast mode the lower plates are precharged to VDD during reset and then float.
+     - comparator_fast measures the first fast decision after a low-noise one.
+   * - S5
+     - The mismatch row of the temperature error sees only front-end sweeps and comparator offsets, so DAC
+       mismatch three times worse than designed would raise the budget past 3.0 degC and still pass.
+     - major
+     - The model's mismatch run takes the ten bit weights of each sample from a short cap_cmim bench.
+     - Not built yet; listed in the pending list with the model.
+
+Found while designing
+---------------------
+
+Three points of the plan did not hold once the blocks were simulated.
+
+- The plan cleared the transmission gates, expecting their mid-rail resistance at slow_cold to rise only 3 to 6 times
+  over typical. A DC sweep of a small gate showed 12 to 16 times (59 kOhm at 0.5 V). The mux was sized for the cold
+  signal levels, which stay away from mid-rail, and the top-plate switch for 0.6 V at slow_cold. The switch note
+  in the design notes gives the sweep.
+- The comparator's single tail could not give both a fast decision at slow_hot and a long low-noise integration. The
+  tail is split into a weak device used in both modes and a strong one switched in by the inverted LN for fast mode
+  only. LN still changes only while the latch resets. comparator_fast and comparator_ln cover both modes.
+- The whole-sensor bench showed the fast decisions off by 10 mV or more. The comparator's kickback reached TOP
+  through bottom plates that hung on switches sized only for DAC settling, while VCM sat on its reservoir. The VREF
+  and VSS switches now scale with their slice to about 50 ps, which brings the in-circuit fast threshold to 1.0 to
+  1.5 mV, inside the 8 LSB that the low-noise search repairs. The sensor bench covers it through the code error.

@@ -46,8 +46,7 @@ drive the D input of an sg13g2_dfrbp_1 clocked by the system clock, and the supp
 sampled onto a 2.2 pF cap_cmim through a transmission gate that opens 10 ns before the first decision. The INP
 capacitor has its lower plate on a driven node, and the input of each decision is applied by moving that node. The INN
 capacitor is the VCM reservoir. Both capacitors return through 50 Ohm, because the kickback of the pair is about 8 fC
-(fast) and 5 fC (low-noise) a side and any difference between the two return paths turns it into an offset (see
-`comparator-kickback-bench.md`). The benches measure the actual differential input 1 ns before each clock edge and
+(fast) and 5 fC (low-noise) a side and any difference between the two return paths turns it into an offset (see the note on kickback in the comparator bench). The benches measure the actual differential input 1 ns before each clock edge and
 print nothing if it is more than 10% off the intended one.
 
 `comparator_fast` makes a low-noise decision, drops LN in the reset, and makes a fast decision at +1 mV. It repeats
