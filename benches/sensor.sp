@@ -1,9 +1,9 @@
 saftemp whole sensor: two pairs from reset on transistors
 .include ../circuits/saftemp.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* KLU, because Sparse 1.3 finds no operating point for the whole sensor. abstol=1e-8 because the diode-connected
-* Q1 otherwise fails its current test at clock edges on solver noise far below vntol, and the run stops with a
-* timestep too small.
+* KLU, because Sparse 1.3 found no operating point for the whole sensor without the starting point below. The
+* tolerances are those of the run at tt that went through; tighter or looser ones did not stop the failures that
+* the time step below avoids.
 .options method=gear reltol=1e-3 abstol=1e-8 klu
 
 * supply and reference through their source impedance
