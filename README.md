@@ -47,7 +47,8 @@ Beside the rows, the loop bench keeps 295 mV across the amplifier's input pair a
 gain, and the front end draws 22.1 uA at tt. The low-noise stretch goal of 80 uVrms is missed at tt (93 uVrms),
 slow_hot (108 uVrms) and fast_cold (82 uVrms). In the sensor run VCM sat 4.2 mV below 0.6 V at the sampling
 instants and moved 1.3 mV up to the last decision, VIN was within 0.43 LSB of the front-end node at each sampling
-instant, and VALID stayed low over both pairs, which fall in the warm-up. Everything not yet met or not yet built is listed in `signoff/pending`.
+instant, and VALID stayed low over both pairs, which fall in the warm-up. In the CI run of the same bench at slow_hot the code error was 4 LSB (D_PTAT 652 against
+656), and ngspice stopped the slow_cold and fast_cold runs. Everything not yet met or not yet built is listed in `signoff/pending`.
 
 ## Set-up
 
