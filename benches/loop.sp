@@ -18,12 +18,47 @@ XCP VPTAT VSS cap_cmim w=40u l=40u
 XCB VBE VSS cap_cmim w=40u l=40u
 Itest 0 VPTAT dc 0 ac 0
 
+* starting point at 27 degC, replaced by the continuation below
+.param guess_gp=0.63 guess_vq1=0.686 guess_vr1=0.686 guess_bias=0.357 guess_vq2=0.63 guess_vptat=0.516 guess_vbe=0.704
+.nodeset v(GP)={guess_gp} v(VQ1)={guess_vq1} v(VR1)={guess_vr1} v(BIAS)={guess_bias} v(xcore.VQ2)={guess_vq2}
++ v(VPTAT)={guess_vptat} v(VBE)={guess_vbe}
+
 .options method=gear reltol=1e-4
-.save GP GPA VQ1 VR1 VPTAT xcore.VQ2 xamp.D1 xamp.X xamp.TAIL i(Vprobe)
+.save GP GPA VQ1 VR1 BIAS VPTAT VBE xcore.VQ2 xamp.D1 xamp.X xamp.TAIL i(Vprobe)
 
 .control
 let state = vector(2)
 let found = vector(8)
+
+* Operating point by continuation: a DC sweep in temperature from 27 degC to the corner, whose last point then
+* seeds the corner's own operating point. Started from typical values, a plain op needs ngspice's transient
+* fallback at cold corners.
+let corner = $temp
+let start = 27
+let step = 1
+if corner < 27
+  let step = -1
+end
+if corner = 27
+  let start = 26
+end
+dc temp $&start $&corner $&step
+let last = length(v(VPTAT)) - 1
+let guess = v(GP)[last]
+alterparam guess_gp = $&guess
+let guess = v(VQ1)[last]
+alterparam guess_vq1 = $&guess
+let guess = v(VR1)[last]
+alterparam guess_vr1 = $&guess
+let guess = v(BIAS)[last]
+alterparam guess_bias = $&guess
+let guess = v(xcore.VQ2)[last]
+alterparam guess_vq2 = $&guess
+let guess = v(VPTAT)[last]
+alterparam guess_vptat = $&guess
+let guess = v(VBE)[last]
+alterparam guess_vbe = $&guess
+reset
 op
 let vds_left = v(xamp.D1) - v(xamp.TAIL)
 let vds_right = v(xamp.X) - v(xamp.TAIL)

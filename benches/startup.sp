@@ -1,7 +1,8 @@
 PTAT core start-up from a 1 us supply ramp
 
 * supply ramp from zero
-Vsup SUP 0 pwl(0 0 0.5u 0 1.5u {vdd})
+* its DC value serves the operating point of the running core
+Vsup SUP 0 dc {vdd} pwl(0 0 0.5u 0 1.5u {vdd})
 Rsup SUP VDD 100
 Vgnd VSS 0 0
 
@@ -22,24 +23,53 @@ XRA RA RB VSS rppd w=0.5u l=16.6u b=0
 XRB RB RC VSS rppd w=0.5u l=16.6u b=0
 XRC RC VSS VSS rppd w=0.5u l=16.6u b=0
 
+* starting point of the running core at 27 degC, replaced by the continuation below
+.param guess_gp=0.63 guess_vq1=0.686 guess_vr1=0.686 guess_bias=0.357 guess_vq2=0.63 guess_vptat=0.516 guess_vbe=0.704
+.nodeset v(GP)={guess_gp} v(VQ1)={guess_vq1} v(VR1)={guess_vr1} v(BIAS)={guess_bias} v(xcore.VQ2)={guess_vq2}
++ v(VPTAT)={guess_vptat} v(VBE)={guess_vbe}
+
 .options method=gear reltol=1e-4
-.save VR1 xcore.VQ2 RA VPTAT VBE i(Vstart) i(Vsup)
+.save GP VQ1 VR1 BIAS xcore.VQ2 RA VPTAT VBE i(Vstart) i(Vsup)
 
 .control
 let found = vector(8)
 
-* settled reference: a second ramp, read after 200 us
-* A core that never starts would read the same in both runs, so this value must also be near
-* UT ln 8 / R1. The 25% window covers amplifier offset, beta and the npn13G2 area mismatch.
-tran 0.05u 200u
-let drop = v(VR1) - v(xcore.VQ2)
-meas tran r1_v find v(RA) at=200u
-meas tran vptat_final find v(VPTAT) at=200u
-meas tran vbe_final find v(VBE) at=200u
-let found[0] = r1_v
-let found[1] = drop[length(drop) - 1]
-let found[4] = vptat_final
-let found[5] = vbe_final
+* final value: the operating point of the running core at the full supply
+* A DC sweep in temperature from 27 degC to the corner seeds it, because a plain op from typical values needs
+* ngspice's transient fallback at cold corners. A core that never started would give the same current in the ramp
+* and in a transient reference, so this value must also lie near UT ln 8 / R1. The 25% window covers amplifier
+* offset, beta and the npn13G2 area mismatch.
+let corner = $temp
+let start = 27
+let step = 1
+if corner < 27
+  let step = -1
+end
+if corner = 27
+  let start = 26
+end
+dc temp $&start $&corner $&step
+let last = length(v(VPTAT)) - 1
+let guess = v(GP)[last]
+alterparam guess_gp = $&guess
+let guess = v(VQ1)[last]
+alterparam guess_vq1 = $&guess
+let guess = v(VR1)[last]
+alterparam guess_vr1 = $&guess
+let guess = v(BIAS)[last]
+alterparam guess_bias = $&guess
+let guess = v(xcore.VQ2)[last]
+alterparam guess_vq2 = $&guess
+let guess = v(VPTAT)[last]
+alterparam guess_vptat = $&guess
+let guess = v(VBE)[last]
+alterparam guess_vbe = $&guess
+reset
+op
+let found[0] = v(RA)
+let found[1] = v(VR1) - v(xcore.VQ2)
+let found[4] = v(VPTAT)
+let found[5] = v(VBE)
 
 * ramp under test, read 20 us after the ramp ends at 1.5 us
 tran 0.05u 21.5u

@@ -22,19 +22,19 @@ XCB VBE VSS cap_cmim w=40u l=40u
 * Each point is read at the end of its own power-up transient. A plain .op can settle on a
 * false low-current solution of the core, so it is not used here.
 .control
-let readings = vector(5)
-let vptat_at = vector(5)
-let vbe_at = vector(5)
+let readings = vector(7)
+let vptat_at = vector(7)
+let vbe_at = vector(7)
 
-* 1.08, 1.2 and 1.32 V at the deck temperature (27 degC for the row), then 17 and 37 degC at 1.2 V
+* five supplies from 1.08 to 1.32 V at the deck temperature (27 degC for the row), then 17 and 37 degC at 1.2 V
 let k = 0
-foreach supply 1.08 1.2 1.32 1.2 1.2
+foreach supply 1.08 1.14 1.2 1.26 1.32 1.2 1.2
   alterparam vsupply = $supply
   reset
-  if k = 3
+  if k = 5
     option temp = 17
   end
-  if k = 4
+  if k = 6
     option temp = 37
   end
   tran 0.1u 40u
@@ -46,22 +46,19 @@ foreach supply 1.08 1.2 1.32 1.2 1.2
   let k = k + 1
 end
 
-let slope = (readings[4] - readings[3]) / 20
-let shift_low = abs(readings[0] - readings[1]) / slope
-let shift_high = abs(readings[2] - readings[1]) / slope
-let reading_shift_degc = shift_low
-if shift_high > shift_low
-  let reading_shift_degc = shift_high
-end
-let vptat_mv = 1000 * vptat_at[1]
-let vbe_mv = 1000 * vbe_at[1]
-let mu_27 = readings[1]
+* the change over the whole supply range, in degC through the slope at 1.2 V
+let slope = (readings[6] - readings[5]) / 20
+let supply_readings = readings[0,4]
+let reading_shift_degc = (vecmax(supply_readings) - vecmin(supply_readings)) / slope
+let vptat_mv = 1000 * vptat_at[2]
+let vbe_mv = 1000 * vbe_at[2]
+let mu_27 = readings[2]
 let slope_ppm = 1e6 * slope
 
 * a core that did not start leaves VPTAT near zero
 let sane = 1
 let k = 0
-while k < 5
+while k < 7
   if vptat_at[k] < 0.2 or vptat_at[k] > 0.9 or vbe_at[k] < 0.4 or vbe_at[k] > 0.95
     let sane = 0
   end
