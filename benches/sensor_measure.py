@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-sensor transient: codes against the sampled front end, power, VCM and VIN."""
+"""Figures of the whole-sensor transient and of the controller replay."""
 
 import math
 import os
@@ -13,10 +13,20 @@ PERIOD = 100e-9
 VCM_DESIGN = 0.6
 # DOUT is read this long after the sampling instant: the code leaves at the next cycle 0, 1.15 us later
 READ_DELAY = 1.175e-6
-# the last low-noise decision ends at the rising edge that follows cycle 15
-LAST_DECISION = 1.15e-6
+# the conversion ends at the rising edge that follows cycle 15, and VCM is read just before it
+LAST_DECISION = 1.15e-6 - 2e-9
+# SEL connects a node to the array at the rising edge of cycle 0, 4.5 cycles before the sampling instant, so the
+# node is read unloaded just before that edge
+UNLOADED = 4.5 * PERIOD + 2e-9
+# Nodes at the sampling instant are read this long before TOP_SAMPLE crosses mid-rail, where the top switch has
+# begun to open and its charge moves TOP and VIN for a fraction of a nanosecond.
+BEFORE_SAMPLING = 1e-9
+# the controller's outputs are compared this long before every clock edge
+BEFORE_EDGE = 3e-9
 # a running front end keeps both nodes inside this range at every corner; outside it the core has not started
 FRONT_END_RANGE = (0.3, 0.9)
+OUTPUTS = ["sel", "track", "top_sample", "boost", "ln", "cmp_clk", *(f"dac{bit}" for bit in range(10)),
+           *(f"dout{bit}" for bit in range(10)), "ch", "valid"]
 
 
 class MeasureError(Exception):
@@ -100,7 +110,8 @@ def conversions(waves, supply, reference):
         reported_ptat = value_at(time, column(waves, "ch"), read) > supply / 2
         if reported_ptat != is_ptat:
             raise MeasureError(f"CH after the conversion sampled at {instant:.4g} s names the other channel")
-        voltage = value_at(time, node, instant)
+        voltage = value_at(time, node, instant - UNLOADED)
+        sampled = instant - BEFORE_SAMPLING
         vcm = column(waves, "vcm")
         records.append({
             "instant": instant,
@@ -108,9 +119,11 @@ def conversions(waves, supply, reference):
             "voltage": voltage,
             "code": code_at(waves, read, supply),
             "ideal": math.floor(CODES * voltage / reference),
-            "vin_error_lsb": (value_at(time, column(waves, "vin"), instant) - voltage) * CODES / reference,
-            "vcm_error_mv": (value_at(time, vcm, instant) - VCM_DESIGN) * 1e3,
-            "vcm_drift_mv": (value_at(time, vcm, instant + LAST_DECISION) - value_at(time, vcm, instant)) * 1e3,
+            "vin_error_lsb": (value_at(time, column(waves, "vin"), sampled) - voltage) * CODES / reference,
+            "node_sag_lsb": (value_at(time, node, sampled) - voltage) * CODES / reference,
+            "top_error_mv": (value_at(time, column(waves, "top"), sampled) - value_at(time, vcm, sampled)) * 1e3,
+            "vcm_error_mv": (value_at(time, vcm, sampled) - VCM_DESIGN) * 1e3,
+            "vcm_drift_mv": (value_at(time, vcm, instant + LAST_DECISION) - value_at(time, vcm, sampled)) * 1e3,
         })
     return records
 
@@ -150,13 +163,14 @@ def figures(waves, supply, reference):
     pair_start = last_pair[0]["instant"] - 4.5 * PERIOD
     result = {
         "code_error_lsb": max(abs(record["code"] - record["ideal"]) for record in last_pair),
-        "power_uw": average_power(waves, pair_start, pair_start + 32 * PERIOD) * 1e6,
+        "analog_power_uw": average_power(waves, pair_start, pair_start + 32 * PERIOD) * 1e6,
         "d_ptat": by_channel["ptat"]["code"],
         "d_vbe": by_channel["vbe"]["code"],
         "ideal_ptat": by_channel["ptat"]["ideal"],
         "ideal_vbe": by_channel["vbe"]["ideal"],
         "vptat_v": by_channel["ptat"]["voltage"],
         "vbe_v": by_channel["vbe"]["voltage"],
+        "top_error_mv": worst([record["top_error_mv"] for record in records]),
         "vcm_error_mv": worst([record["vcm_error_mv"] for record in records]),
         "vcm_drift_mv": worst([record["vcm_drift_mv"] for record in records]),
         "valid_pulses": len(crossings(column(waves, "time"), column(waves, "valid"), supply / 2, rising=True)),
@@ -164,33 +178,68 @@ def figures(waves, supply, reference):
     ptat, vbe = result["d_ptat"], result["d_vbe"]
     result["mu"] = ptat / (ptat + vbe)
 
-    # VIN at the sampling instant, VPTAT after VBE and VBE after VPTAT
+    # VIN and the node at the sampling instant against the unloaded node, VPTAT after VBE and VBE after VPTAT
     for channel in ("ptat", "vbe"):
         result[f"vin_error_{channel}_lsb"] = by_channel[channel]["vin_error_lsb"]
+        result[f"node_sag_{channel}_lsb"] = by_channel[channel]["node_sag_lsb"]
     return result
 
 
-def environment_value(name):
-    try:
-        return float(os.environ[name])
-    except KeyError:
-        raise MeasureError(f"{name} is not set") from None
-    except ValueError:
-        raise MeasureError(f"{name} is not a number: {os.environ[name]!r}") from None
-
-
-def main(arguments):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(arguments[0]) if arguments else folder / "sensor.txt"
-    try:
-        result = figures(load(path), environment_value("SIGNOFF_VDD"), environment_value("SIGNOFF_VREF"))
-    except MeasureError as error:
-        print(f"sensor_post: {error}", file=sys.stderr)
+def level(signal, supply):
+    """1 above 70 % of the supply, 0 below 30 %, None between."""
+    if signal > 0.7 * supply:
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if signal < 0.3 * supply:
+        return 0
+    return None
 
 
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+def answer_source(waves, supply, start, stop, ramp=100e-12):
+    """A PWL source that replays the comparator answer between start and stop, one ramp a transition."""
+    time, answer = column(waves, "time"), column(waves, "cmp")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the replay window lies outside the whole-sensor run")
+    state = value_at(time, answer, start) > supply / 2
+    points = [(0.0, state)]
+    edges = sorted([(instant, True) for instant in crossings(time, answer, supply / 2, rising=True)]
+                   + [(instant, False) for instant in crossings(time, answer, supply / 2, rising=False)])
+    for instant, rising in edges:
+        if start < instant < stop and rising != state:
+            points += [(instant - ramp / 2, state), (instant + ramp / 2, rising)]
+            state = rising
+    text = " ".join(f"{instant:.12g} {supply if high else 0}" for instant, high in points)
+    return f"Vanswer answer_source 0 pwl({text})\n"
+
+
+def clock_edges(waves, supply, start, stop):
+    time, clock = column(waves, "time"), column(waves, "clk")
+    edges = np.concatenate([crossings(time, clock, supply / 2, rising=True),
+                            crossings(time, clock, supply / 2, rising=False)])
+    return np.sort(edges[(edges > start) & (edges < stop)])
+
+
+def differences(logic, transistors, supply, start, stop):
+    """Outputs that differ between the two controllers, or sit between the rails, just before each clock edge."""
+    edges = clock_edges(logic, supply, start, stop)
+    if len(edges) < 2:
+        raise MeasureError("the replay window holds no clock edge")
+    count = 0
+    for name in OUTPUTS:
+        logic_time, logic_signal = column(logic, "time"), column(logic, name)
+        replay_time, replay_signal = column(transistors, "time"), column(transistors, name)
+        for edge in edges:
+            instant = edge - BEFORE_EDGE
+            expected = level(value_at(logic_time, logic_signal, instant), supply)
+            seen = level(value_at(replay_time, replay_signal, instant), supply)
+            count += expected is None or seen is None or expected != seen
+    return count
+
+
+def charge(waves, current, start, stop):
+    """Charge that the named source delivers between start and stop."""
+    time = column(waves, "time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the charge window lies outside the simulation")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    return -float(np.trapezoid(np.interp(window_time, time, column(waves, current)), window_time))

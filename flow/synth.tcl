@@ -21,12 +21,17 @@ synth -top sar_ctrl -flatten
 # Registers, then logic
 dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean
+
+# Core without port buffers, for the logic simulation inside ngspice
+yosys rename sar_ctrl sar_ctrl_core
+write_verilog -noattr $out/sar_ctrl_core.v
+yosys rename sar_ctrl_core sar_ctrl
 
 # Port buffers
 # Every output drives a switch driver in the analog part, and the clock and reset inputs fan out to every register.
 iopadmap -bits -inpad sg13g2_buf_8 X:A -outpad sg13g2_buf_2 A:X
-hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
 check -assert

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import sensor_post  # noqa: E402
+import sensor_measure as measure  # noqa: E402
 
 SUPPLY = 1.2
 REFERENCE = 1.0
@@ -23,6 +23,7 @@ def waveform(codes, vptat=0.52, vbe=0.70, vin_offset=0.0, supply_current=-50e-6,
     waves["vptat"] = vptat + vptat_slope * time
     waves["vbe"] = np.full_like(time, vbe)
     waves["vcm"] = np.full_like(time, 0.6)
+    waves["top"] = np.full_like(time, 0.6)
     waves["vdd_source"] = np.full_like(time, SUPPLY)
     waves["vref_source"] = np.full_like(time, REFERENCE)
     waves["i_supply"] = np.full_like(time, supply_current)
@@ -54,81 +55,86 @@ def write(waves, path):
 
 
 def test_known_pair():
-    result = sensor_post.figures(waveform([512, 512, 532, 716]), SUPPLY, REFERENCE)
+    result = measure.figures(waveform([512, 512, 532, 716]), SUPPLY, REFERENCE)
     assert result["d_ptat"] == 532 and result["d_vbe"] == 716
     assert result["ideal_ptat"] == 532 and result["ideal_vbe"] == 716
     assert result["code_error_lsb"] == 0
-    assert result["power_uw"] == pytest.approx(70.0, rel=1e-6)
+    assert result["analog_power_uw"] == pytest.approx(70.0, rel=1e-6)
     assert result["mu"] == pytest.approx(532 / (532 + 716))
     assert result["vcm_error_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["valid_pulses"] == 0
 
 
 def test_worst_code_error_in_either_channel():
-    ptat_worse = sensor_post.figures(waveform([512, 512, 535, 715]), SUPPLY, REFERENCE)
-    vbe_worse = sensor_post.figures(waveform([512, 512, 533, 719]), SUPPLY, REFERENCE)
+    ptat_worse = measure.figures(waveform([512, 512, 535, 715]), SUPPLY, REFERENCE)
+    vbe_worse = measure.figures(waveform([512, 512, 533, 719]), SUPPLY, REFERENCE)
     assert ptat_worse["code_error_lsb"] == 3
     assert vbe_worse["code_error_lsb"] == 3
 
 
 def test_only_the_last_pair_is_judged():
-    result = sensor_post.figures(waveform([300, 900, 532, 716]), SUPPLY, REFERENCE)
+    result = measure.figures(waveform([300, 900, 532, 716]), SUPPLY, REFERENCE)
     assert result["code_error_lsb"] == 0
 
 
-def test_node_is_read_at_the_falling_edge_of_top_sample():
-    # VPTAT rises 1 mV every 100 ns, so the rising edge would be 4.5 LSB earlier
+def test_ideal_code_comes_from_the_unloaded_node():
+    # VPTAT rises 1 mV every 100 ns, so the ideal code is that of the node just before SEL connects it
     slope = 0.01e6
-    waves = waveform([512, 512, 0, 716], vptat_slope=slope)
     instant = START + 2 * CONVERSION + 450e-9
-    code = int(np.floor(1024 * (0.52 + slope * instant)))
-    waves = waveform([512, 512, code, 716], vptat_slope=slope)
-    result = sensor_post.figures(waves, SUPPLY, REFERENCE)
+    code = int(np.floor(1024 * (0.52 + slope * (instant - 452e-9))))
+    result = measure.figures(waveform([512, 512, code, 716], vptat_slope=slope), SUPPLY, REFERENCE)
     assert result["ideal_ptat"] == code
     assert result["code_error_lsb"] == 0
 
 
+def test_node_that_sags_under_the_array_is_caught():
+    # the array pulls VPTAT 5 mV down while tracking, and the code follows the pulled node
+    waves = waveform([512, 512, 527, 716])
+    time = waves["time"]
+    begin = START + 2 * CONVERSION
+    waves["vptat"][(time > begin) & (time < begin + 460e-9)] -= 5e-3
+    result = measure.figures(waves, SUPPLY, REFERENCE)
+    assert result["ideal_ptat"] == 532
+    assert result["code_error_lsb"] == 5
+    assert result["node_sag_ptat_lsb"] == pytest.approx(-5.12, rel=1e-3)
+
+
+def test_top_plate_error_keeps_its_sign():
+    waves = waveform([512, 512, 532, 716])
+    waves["top"] = waves["top"] - 4.5e-3
+    assert measure.figures(waves, SUPPLY, REFERENCE)["top_error_mv"] == pytest.approx(-4.5, rel=1e-6)
+
+
 def test_vin_error_keeps_its_sign():
-    above = sensor_post.figures(waveform([512, 512, 532, 716], vin_offset=2e-3), SUPPLY, REFERENCE)
-    below = sensor_post.figures(waveform([512, 512, 532, 716], vin_offset=-1e-3), SUPPLY, REFERENCE)
+    above = measure.figures(waveform([512, 512, 532, 716], vin_offset=2e-3), SUPPLY, REFERENCE)
+    below = measure.figures(waveform([512, 512, 532, 716], vin_offset=-1e-3), SUPPLY, REFERENCE)
     assert above["vin_error_ptat_lsb"] == pytest.approx(2.048, rel=1e-3)
     assert below["vin_error_vbe_lsb"] == pytest.approx(-1.024, rel=1e-3)
 
 
 def test_power_is_what_the_sources_deliver():
-    result = sensor_post.figures(waveform([512, 512, 532, 716], supply_current=-100e-6, reference_current=0.0),
+    result = measure.figures(waveform([512, 512, 532, 716], supply_current=-100e-6, reference_current=0.0),
                                  SUPPLY, REFERENCE)
-    assert result["power_uw"] == pytest.approx(120.0, rel=1e-6)
+    assert result["analog_power_uw"] == pytest.approx(120.0, rel=1e-6)
 
 
 def test_worst_keeps_the_largest_magnitude_in_both_orders():
-    assert sensor_post.worst([1.0, -3.0]) == -3.0
-    assert sensor_post.worst([-3.0, 1.0]) == -3.0
-    assert sensor_post.worst([0.5, 2.0]) == 2.0
-    assert sensor_post.worst([2.0, 0.5]) == 2.0
+    assert measure.worst([1.0, -3.0]) == -3.0
+    assert measure.worst([-3.0, 1.0]) == -3.0
+    assert measure.worst([0.5, 2.0]) == 2.0
+    assert measure.worst([2.0, 0.5]) == 2.0
 
 
-def test_round_trip_through_a_file(tmp_path, monkeypatch, capsys):
+def test_round_trip_through_a_file(tmp_path):
     path = write(waveform([512, 512, 532, 716]), tmp_path / "sensor.txt")
-    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
-    monkeypatch.setenv("SIGNOFF_VREF", str(REFERENCE))
-    assert sensor_post.main([str(path)]) == 0
-    printed = capsys.readouterr().out
-    assert "code_error_lsb = 0" in printed
-    assert "power_uw = 70" in printed
+    result = measure.figures(measure.load(path), SUPPLY, REFERENCE)
+    assert result["code_error_lsb"] == 0
+    assert result["analog_power_uw"] == pytest.approx(70.0, rel=1e-6)
 
 
-def test_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
-    monkeypatch.setenv("SIGNOFF_VREF", str(REFERENCE))
-    assert sensor_post.main([str(tmp_path / "absent.txt")]) == 1
-
-
-def test_missing_setting_fails(tmp_path, monkeypatch):
-    path = write(waveform([512, 512, 532, 716]), tmp_path / "sensor.txt")
-    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
-    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
-    assert sensor_post.main([str(path)]) == 1
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load(tmp_path / "absent.txt")
 
 
 def test_garbled_line_fails(tmp_path):
@@ -136,8 +142,8 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().split("\n")
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines))
-    with pytest.raises(sensor_post.MeasureError):
-        sensor_post.load(path)
+    with pytest.raises(measure.MeasureError):
+        measure.load(path)
 
 
 def test_short_line_fails(tmp_path):
@@ -145,32 +151,32 @@ def test_short_line_fails(tmp_path):
     lines = path.read_text().split("\n")
     lines[40] = " ".join(lines[40].split()[:-1])
     path.write_text("\n".join(lines))
-    with pytest.raises(sensor_post.MeasureError):
-        sensor_post.load(path)
+    with pytest.raises(measure.MeasureError):
+        measure.load(path)
 
 
 def test_missing_signal_fails():
     waves = waveform([512, 512, 532, 716])
     del waves["vcm"]
-    with pytest.raises(sensor_post.MeasureError):
-        sensor_post.figures(waves, SUPPLY, REFERENCE)
+    with pytest.raises(measure.MeasureError):
+        measure.figures(waves, SUPPLY, REFERENCE)
 
 
 def test_unfinished_run_fails():
     waves = waveform([512, 512], pairs=1)
     short = {name: values[waves["time"] < 1.7e-6] for name, values in waves.items()}
-    with pytest.raises(sensor_post.MeasureError):
-        sensor_post.figures(short, SUPPLY, REFERENCE)
+    with pytest.raises(measure.MeasureError):
+        measure.figures(short, SUPPLY, REFERENCE)
 
 
 def test_wrong_channel_flag_fails():
     waves = waveform([512, 512, 532, 716])
     waves["ch"] = SUPPLY - waves["ch"]
-    with pytest.raises(sensor_post.MeasureError):
-        sensor_post.figures(waves, SUPPLY, REFERENCE)
+    with pytest.raises(measure.MeasureError):
+        measure.figures(waves, SUPPLY, REFERENCE)
 
 
 def test_dead_front_end_fails():
     # a core that never started leaves VPTAT near 0 V, where code 0 would match its ideal code
-    with pytest.raises(sensor_post.MeasureError):
-        sensor_post.figures(waveform([0, 0, 0, 716], vptat=0.0), SUPPLY, REFERENCE)
+    with pytest.raises(measure.MeasureError):
+        measure.figures(waveform([0, 0, 0, 716], vptat=0.0), SUPPLY, REFERENCE)
