@@ -77,7 +77,8 @@ def simulate(path, folder):
 
 def operating_point(includes, folder, temperature):
     """The front end alone, swept in temperature from 27 degC to the corner, so each point starts from the last."""
-    step = -1 if temperature < 27 else 1
+    # a sweep of one point leaves scalars, so 27 degC starts from 26
+    start, step = (27, -1) if temperature < 27 else (26 if temperature == 27 else 27, 1)
     nodeset = " ".join(f"v({node})={value}" for node, value in TYPICAL.items())
     nodes = list(TYPICAL)
     body = "\n".join([
@@ -89,7 +90,7 @@ def operating_point(includes, folder, temperature):
         "Xout vdd 0 gp vptat vbe ptat_out",
         f".nodeset {nodeset}",
         ".control",
-        f"dc temp 27 {temperature:g} {step}" if temperature != 27 else "dc temp 27 27 1",
+        f"dc temp {start} {temperature:g} {step}",
         "let last = length(v(vptat)) - 1",
         *(f"print v({node})[last]" for node in nodes),
         ".endc",

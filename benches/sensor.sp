@@ -2,8 +2,10 @@ saftemp whole sensor: two pairs from reset, the controller as logic with its por
 * benches/sensor.py puts the corner's models, the cells and the starting point ahead of this body.
 
 * KLU, because Sparse 1.3 found no operating point for the whole sensor without a starting point. The tolerances
-* are those of the runs that went through.
-.options method=gear reltol=1e-3 abstol=1e-8 klu
+* are those of the runs that went through. The 1 TOhm shunt on every node stopped a timestep too small at a
+* low-noise decision at slow_cold, where a singular matrix named a floating node inside a DAC slice's NOR stack.
+* It leaks 0.6 pA from the held top plate, a drift of 0.3 uV over a conversion.
+.options method=gear reltol=1e-3 abstol=1e-8 klu rshunt=1e12
 
 * supply and reference through their source impedance
 Vsupply vdd_source 0 {vdd}

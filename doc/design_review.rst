@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading and hand calculation against the requirements and the
-kit's model cards. Nothing was simulated in either review. Each finding below gives the failing case the reviewers
-worked through, its severity, what we changed, and the bench or test that now covers it. R1 to R7 come from the first
-review and S1 to S5 from the second.
+kit's model cards. Nothing was simulated in either review. The first cut was then reviewed against the landed
+circuits, with short simulations, and the changed verification plan that followed was read once more. Each finding
+below gives the failing case, its severity, what we changed, and the bench or test that now covers it. R1 to R7 come
+from the first review, S1 to S5 from the second, T1 to T6 from the review of the first cut and V1 to V4 from the
+review of the changed plan.
 
 First review
 ------------
@@ -134,3 +136,98 @@ Three points of the plan did not hold once the blocks were simulated.
   through bottom plates that hung on switches sized only for DAC settling, while VCM sat on its reservoir. The VREF
   and VSS switches now scale with their slice to about 50 ps, which brings the in-circuit fast threshold to 1.0 to
   1.5 mV, inside the 8 LSB that the low-noise search repairs. The sensor bench covers it through the code error.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At slow_cold the preset moves the bottom plates from code 809 to 399 while TOP is held at VCM through a
+       17 to 30 kOhm top switch. TOP is still 95 mV off VCM at the end of the boost, and the 60 kOhm VPTAT node
+       carries the rest, so VPTAT is sampled about 20 LSB high.
+     - blocker
+     - SAMPLING_FIX
+     - sampling prints the sampled error against the unloaded source at slow_cold and slow_hot, a row of our own
+       (at most 0.25 LSB); sensor at every corner.
+   * - T2
+     - The sensor bench took the ideal code from the node that the array had already pulled, so it saw a
+       source-settling error only as R_top / (R_source + R_top) of itself.
+     - major
+     - The ideal code comes from the node just before SEL connects it to the array. The bench also prints the
+       node's sag and TOP - VCM at each sampling instant, and reads VCM just before the edge that ends a conversion.
+     - A unit test in which the node dips during tracking and the code follows it must report the dip.
+   * - T3
+     - The 8 LSB window repairs fast errors below about 7.8 mV, but no sample had ever been measured in both modes.
+       A sample whose fast threshold lies more than about 4 mV from its low-noise one would stick at the window edge.
+     - major
+     - Both thresholds are measured on the same mismatch sample by a counted bisection. On 20 samples the largest
+       difference is 2.89 mV at slow_hot (sigma 1.24 mV) and 1.70 mV at tt, against 4.0 mV. The latch NMOS sets
+       most of it.
+     - comparator_offset on 20 samples at slow_hot, a row of our own (at most 4.0 mV).
+   * - T4
+     - The supply figure took the larger of two half-range changes, which can be half of the change over 1.08 to
+       1.32 V.
+     - minor
+     - The figure is now the largest minus the smallest reading over five supplies from 1.08 to 1.32 V.
+     - supply at every corner.
+   * - T5
+     - The start-up reference was the same ramp read later, while the review table spoke of an operating point.
+     - minor
+     - The final current is the operating point of the running core at the full supply, reached by a DC sweep in
+       temperature from 27 degC, and it must lie within 25 % of UT ln 8 / R1.
+     - startup at every corner.
+   * - T6
+     - With the controller's 2342 transistors the whole-sensor bench took 26 to 34 minutes a corner, and ngspice
+       stopped at slow_cold and fast_cold.
+     - blocker
+     - The controller runs as its gate-level netlist in Icarus through d_cosim, with its port cells on
+       transistors, so every analog block is still driven by real cells. At tt its transistor netlist replays the
+       first pair alone for power and is compared with the logic before every clock edge.
+     - sensor at every corner with its time printed in CI; the replay's count of differing outputs, a row of our
+       own (at most 0).
+
+Review of the changed verification plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With the planted faults rerunning whole benches, the plan no longer fitted 30 minutes of CI.
+     - major
+     - The controller replay runs at tt only, the comparator's mismatch thresholds at slow_hot only, and the fault
+       that moves the model aims at the mismatch row, whose samples skip the pair.
+     - CI prints the time of every bench and of the fault batch.
+   * - V2
+     - A replay started from a plain deck gets no corner header, a wrapper named like the controller cell is
+       replaced by its transistor netlist, and a mismatch between logic and netlist failed nothing.
+     - major
+     - sensor is a command bench with two decks through the corner's header and netlist. The logic wrapper is
+       called sar_ctrl_logic. The replay drives CMP with one ramp a transition at a 10 ns maximum step, and the
+       count of differing outputs is a figure with a row of our own.
+     - sensor at tt prints logic_differences and the controller's power.
+   * - V3
+     - Mismatch samples read at 1.2 V only would pass a sample that misses at 1.08 V.
+     - major
+     - The model's per-sample front-end deck sweeps -40 to 125 degC at 1.08, 1.2 and 1.32 V.
+     - Built with the model (pending).
+   * - V4
+     - The plan and the work orders disagreed on the controller in the sensor bench, the model's time and VALID.
+     - minor
+     - Both say the same now. VALID stays low for eight pairs, which the controller's testbench checks, because
+       the first VALID at about 27 us lies beyond the whole-sensor run.
+     - Controller testbench.
