@@ -5,10 +5,10 @@ from pathlib import Path
 
 
 def run_times(folder):
-    """(run folder, seconds) for every run: from its command file to the last write of its log."""
+    """(run folder, seconds) for every run of a deck or a command: from its command file to the last write of its log."""
     times = []
-    for command in sorted(Path(folder).rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    for command in sorted(Path(folder).rglob("*.log.cmd")):
+        log = command.with_suffix("")
         if not log.exists():
             raise FileNotFoundError(f"{command.parent}: the run left no log")
         times.append((command.parent, log.stat().st_mtime - command.stat().st_mtime))
@@ -26,6 +26,8 @@ def main(arguments):
         return 1
     for path, seconds in times:
         print(f"{seconds:8.0f} s  {path.relative_to(folder)}")
+    planted = [seconds for path, seconds in times if "faults" in path.relative_to(folder).parts]
+    print(f"{sum(planted):8.0f} s  in the fault batch ({len(planted)} runs)")
     print(f"{sum(seconds for _, seconds in times):8.0f} s  in all ({len(times)} runs)")
     return 0
 
