@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists run check test signoff crossings clean
+.PHONY: all netlists layout picture lvs-klayout run check test signoff crossings clean
 
 all: netlists
 
@@ -13,6 +13,31 @@ netlists: circuits/cdac.spice rtl-netlist
 circuits/cdac.spice: circuits/cdac.py
 	$(PYTHON) circuits/cdac.py $@
 
+# comparator layout, from the kit's PCells
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT := KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/comparator.py -rd output=$@
+
+picture: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
+	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd png=$@
+
+# The kit's deck prints its verdict but exits 0 either way, so the verdict line is what counts.
+lvs-klayout: build/layout/comparator.gds
+	rm -rf build/lvs-klayout
+	mkdir -p build/lvs-klayout
+	$(PYTHON) layout/kit_netlist.py circuits/comparator.spice build/lvs-klayout/comparator.cdl
+	$(PYTHON) $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=$< --netlist=build/lvs-klayout/comparator.cdl \
+		--topcell=comparator --run_dir=build/lvs-klayout --run_mode=deep > build/lvs-klayout/run.log 2>&1; \
+		status=$$?; grep -E "Status|Outcome" build/lvs-klayout/run.log; \
+		[ $$status -eq 0 ] && grep -q "Comparison mode: PASS" build/lvs-klayout/run.log
+
 # whole sensor at typical
 run: netlists
 	signoff sim signoff/saftemp.toml sensor --corner tt
@@ -20,7 +45,7 @@ run: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

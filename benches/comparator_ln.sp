@@ -62,24 +62,40 @@ Hria ria 0 Vria 1
 Hrib rib 0 Vrib 1
 Erdiff rdiff 0 ria rib 1
 
+* copies of the input pair and of the latch NMOS, for Qint and the latch threshold
+* An extracted netlist renumbers the comparator's devices, so these copies stand in for them. Followers give
+* them the voltages of the comparator's labelled nets, so they draw nothing from the comparator or its inputs.
+Ecopyp copy_p 0 xdut.p 0 1
+Ecopyq copy_q 0 xdut.q 0 1
+Ecopyt copy_tail 0 xdut.tail 0 1
+Ecopyxp copy_xp 0 xdut.xp 0 1
+Ecopyxq copy_xq 0 xdut.xq 0 1
+Ecopyinp copy_inp 0 inp 0 1
+Ecopyinn copy_inn 0 inn 0 1
+XCOPYP1 copy_p copy_inp copy_tail 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCOPYP2 copy_p copy_inp copy_tail 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCOPYN1 copy_q copy_inn copy_tail 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCOPYN2 copy_q copy_inn copy_tail 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCOPYLP copy_xp copy_xq copy_p 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCOPYLQ copy_xq copy_xp copy_q 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * The regeneration takes tens of picoseconds, so the step is capped at 20 ps.
 .options method=gear reltol=1e-4
 .tran 5p 350n 0 20p
 
 .control
-* Qint and the latch threshold read the schematic's devices by name, so an extracted netlist needs them mapped.
 save v(clk) v(outp) v(outn) v(qp) v(inp) v(inn) v(xdut.p) v(xdut.q) v(xdut.bp) v(xdut.tail) i(vsupa)
-save @n.xdut.xinp1.nsg13_lv_nmos[ids] @n.xdut.xinp2.nsg13_lv_nmos[ids]
-save @n.xdut.xinn1.nsg13_lv_nmos[ids] @n.xdut.xinn2.nsg13_lv_nmos[ids]
-save @n.xdut.xlnp.nsg13_lv_nmos[vth] @n.xdut.xlnq.nsg13_lv_nmos[vth]
+save @n.xcopyp1.nsg13_lv_nmos[ids] @n.xcopyp2.nsg13_lv_nmos[ids]
+save @n.xcopyn1.nsg13_lv_nmos[ids] @n.xcopyn2.nsg13_lv_nmos[ids]
+save @n.xcopylp.nsg13_lv_nmos[vth] @n.xcopylq.nsg13_lv_nmos[vth]
 run
 
 let vdd = vdd_cs
 let half = vdd/2
-let ipair = @n.xdut.xinp1.nsg13_lv_nmos[ids] + @n.xdut.xinp2.nsg13_lv_nmos[ids] + @n.xdut.xinn1.nsg13_lv_nmos[ids] + @n.xdut.xinn2.nsg13_lv_nmos[ids]
+let ipair = @n.xcopyp1.nsg13_lv_nmos[ids] + @n.xcopyp2.nsg13_lv_nmos[ids] + @n.xcopyn1.nsg13_lv_nmos[ids] + @n.xcopyn2.nsg13_lv_nmos[ids]
 * Integration ends where P or Q has fallen by the threshold of the latch device above it.
-let latchp = vdd - v(xdut.p) - @n.xdut.xlnp.nsg13_lv_nmos[vth]
-let latchq = vdd - v(xdut.q) - @n.xdut.xlnq.nsg13_lv_nmos[vth]
+let latchp = vdd - v(xdut.p) - @n.xcopylp.nsg13_lv_nmos[vth]
+let latchq = vdd - v(xdut.q) - @n.xcopylq.nsg13_lv_nmos[vth]
 let good = 1
 
 * mode capacitor at the end of the reset that took LN high

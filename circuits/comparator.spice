@@ -63,13 +63,4 @@ XNNB OUTN OUTP VSS VSS sg13_lv_nmos w=0.74u l=0.13u ad=0.25p as=0.25p pd=2.16u p
 XPNA NN SP VDD VDD sg13_lv_pmos w=1.12u l=0.13u ad=0.38p as=0.38p pd=2.92u ps=2.92u
 XPNB OUTN OUTP NN VDD sg13_lv_pmos w=1.12u l=0.13u ad=0.38p as=0.38p pd=2.92u ps=2.92u
 
-* wire estimates, removed once the layout is extracted
-CWP P VSS 3f
-CWQ Q VSS 3f
-* lower plate to substrate and its routing
-CWBP BP VSS 4f
-CWBQ BQ VSS 4f
-CWXP XP VSS 1f
-CWXQ XQ VSS 1f
-
 .ends comparator

@@ -22,8 +22,8 @@ the integration nodes.
 
 ## Results
 
-The figures below are schematic simulations in ngspice with the kit's corner models and estimated wire loads; no
-block is drawn yet. They come from one `signoff run` of `signoff/saftemp.toml` without its sensor bench on
+The figures below are schematic simulations in ngspice with the kit's corner models and estimated wire loads, from
+before the comparator was drawn; its extracted figures are in the note on the comparator layout. They come from one `signoff run` of `signoff/saftemp.toml` without its sensor bench on
 2026-12-25 (front end, comparator, controller) and from `signoff sim signoff/saftemp.toml sensor --corner tt` on the
 same day (whole sensor). Each row is the worst over the corners tt, slow_hot, slow_cold and fast_cold unless a corner
 is named.
@@ -77,6 +77,7 @@ side by side, so CI takes about 40 minutes on a machine with eight cores.
 | `rtl/` | the SAR controller in SystemVerilog |
 | `flow/` | synthesis of the controller to the kit's standard cells, its conversion to SPICE, and its OpenROAD flow |
 | `benches/` | ngspice testbenches and the scripts that measure their figures |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `layout/` | the comparator's layout generator, its picture, and our own layout rule measurements |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | unit tests of the measurement scripts and generators, and the controller's testbench |
 | `doc/` | the design review, notes on design failures, and the datasheet |

@@ -59,7 +59,9 @@ by the flip-flop. Otherwise no delay, Qint or noise is printed. The transient st
 5 ps moved the fast delay at tt by less than 0.5%.
 
 Qint is the charge that the four input devices draw between the clock edge and the moment P or Q has fallen by the
-threshold of the latch NMOS above it, taken from the transient. The noise is an estimate, because ngspice has no
+threshold of the latch NMOS above it, taken from the transient. An extracted netlist renumbers the devices, so the
+benches read both from copies of the pair and of the latch NMOS that followers hold at the voltages of INP, INN, P, Q,
+TAIL, XP and XQ. On the schematic the copies gave the same Qint, delay and window as the devices themselves. The noise is an estimate, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. We print two estimates and take the larger:
 
 - `noise_charge_uvrms` is 2 n UT sqrt(q/Qint), with n the slope factor of a replica pair in weak inversion at the
@@ -74,7 +76,9 @@ that follows it, from the comparator's own supply.
 
 ## Results
 
-Schematic, from `signoff sim` of each bench at each corner. Delays are for 1 mV (fast) and 10 uV (low-noise).
+Schematic with its former wire estimates (3 fF on P and Q, 4 fF on BP and BQ, 1 fF on XP and XQ), from `signoff sim`
+of each bench at each corner. Delays are for 1 mV (fast) and 10 uV (low-noise). The drawn comparator and its
+extracted figures are described in the note on the comparator layout.
 
 | corner | fast delay (ns) | fast Qint (fC) | fast energy (pJ) | LN delay (ns) | LN Qint (fC) | LN Tint (ns) | LN energy (pJ) | noise, charge / .noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|
@@ -117,7 +121,5 @@ architecture and the faster tail, which leaves the 50 ns window half empty.
   integration and -0.31 mV during a low-noise one. The fast part of this is a fast-minus-low-noise offset, which the
   8 LSB redundancy must cover together with mismatch.
 - The benches drive CLK with sg13g2_inv_1. A weaker CMP_CLK driver slows the fast decision.
-- Qint and the latch threshold read the schematic's devices by name (`xinp1`, `xlnp` and so on), so the extracted run
-  needs them mapped.
 - Both benches need `may_fail = ["edge", "tp", "tn", "tlp", "tlq"]` in their entry, so that a wrong decision leaves
   the delay unprinted instead of voiding the run.
