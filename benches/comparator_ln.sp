@@ -88,7 +88,28 @@ save v(clk) v(outp) v(outn) v(qp) v(inp) v(inn) v(xdut.p) v(xdut.q) v(xdut.bp) v
 save @n.xcopyp1.nsg13_lv_nmos[ids] @n.xcopyp2.nsg13_lv_nmos[ids]
 save @n.xcopyn1.nsg13_lv_nmos[ids] @n.xcopyn2.nsg13_lv_nmos[ids]
 save @n.xcopylp.nsg13_lv_nmos[vth] @n.xcopylq.nsg13_lv_nmos[vth]
+let targets = vector(2)
+let targets[0] = vin1_cs
+let targets[1] = vin2_cs
 run
+
+* The mode change couples LN and LNB into INP and INN by a few aF, not quite equally, and moves the held inputs
+* by about 1 uV on the extracted comparator. A second run corrects each plate step by what the first one held, so
+* that each decision sees its intended input.
+let held = v(inp) - v(inn)
+meas tran held1 find held at=149n
+meas tran held2 find held at=249n
+let corrected = targets[0] + (targets[0] - held1)
+alterparam vin1 = $&corrected
+let corrected = targets[1] + (targets[1] - held2)
+alterparam vin2 = $&corrected
+reset
+save v(clk) v(outp) v(outn) v(qp) v(inp) v(inn) v(xdut.p) v(xdut.q) v(xdut.bp) v(xdut.tail) i(vsupa)
+save @n.xcopyp1.nsg13_lv_nmos[ids] @n.xcopyp2.nsg13_lv_nmos[ids]
+save @n.xcopyn1.nsg13_lv_nmos[ids] @n.xcopyn2.nsg13_lv_nmos[ids]
+save @n.xcopylp.nsg13_lv_nmos[vth] @n.xcopylq.nsg13_lv_nmos[vth]
+run
+set decisions = $curplot
 
 let vdd = vdd_cs
 let half = vdd/2
@@ -107,9 +128,6 @@ let plate_top_sag_mv = 1000*(vdd - top)
 
 * measured decisions
 compose measured values 1 2
-let targets = vector(2)
-let targets[0] = vin1_cs
-let targets[1] = vin2_cs
 let inputs = vector(2)
 let delays = vector(2)
 let charges = vector(2)
@@ -225,7 +243,7 @@ save all
 noise v(rdiff) vrga dec 20 1k $fmax
 let density = inoise_total
 set density = "$&density"
-setplot tran1
+setplot $decisions
 
 * Both are estimates. Devices are silent in a transient and ngspice has no periodic noise analysis, so the charge
 * formula sigma = 2 n UT sqrt(q/Qint) and the replica's .noise over the integration window stand in.
