@@ -168,10 +168,12 @@ Review of the first cut
      - The 8 LSB window repairs fast errors below about 7.8 mV, but no sample had ever been measured in both modes.
        A sample whose fast threshold lies more than about 4 mV from its low-noise one would stick at the window edge.
      - major
-     - Both thresholds are measured on the same mismatch sample by a counted bisection. On 20 samples the largest
-       difference is 2.89 mV at slow_hot (sigma 1.24 mV) and 1.70 mV at tt, against 4.0 mV. The latch NMOS sets
-       most of it.
-     - comparator_offset on 20 samples at slow_hot, a row of our own (at most 4.0 mV).
+     - Both thresholds are measured on the same mismatch sample by a counted bisection. On 20 samples of the
+       extracted comparator the largest difference is 3.80 mV at slow_hot (sigma 1.17 mV), against the 4.0 mV
+       that the window leaves, and the latch NMOS sets most of it. The controller now makes 5 fast and 6 low-noise
+       decisions, so the window repairs 16 LSB (11.8 mV after kickback and noise) with the same eleven decisions.
+     - comparator_offset on 20 samples at slow_hot, a row of our own (at most 4.0 mV); the controller's
+       testbench with fast errors of up to 16 LSB across segment boundaries.
    * - T4
      - The supply figure took the larger of two half-range changes, which can be half of the change over 1.08 to
        1.32 V.

@@ -1,7 +1,7 @@
 // SAR controller of saftemp.
 // A free-running 5-bit count splits each 32-cycle pair into a VPTAT conversion (sel = 1) and a VBE conversion
-// (sel = 0). Each conversion presets the DAC to its channel's previous code, samples in cycles 0 to 4, makes six fast
-// decisions that find a 16-code segment and five low-noise decisions over a 32-code window starting 8 codes below it.
+// (sel = 0). Each conversion presets the DAC to its channel's previous code, samples in cycles 0 to 4, makes five fast
+// decisions that find a 32-code segment and six low-noise decisions over a 64-code window starting 16 codes below it.
 // The code leaves on dout at the next cycle 0, and valid marks it once the first eight pairs after reset have passed.
 `timescale 1ns / 1ps
 
@@ -29,7 +29,7 @@ module sar_ctrl (
   logic       window_late;
   logic       sampled;
   logic       finish;
-  logic [5:0] segment;
+  logic [4:0] segment;
   logic [9:0] first_fine;
   logic [9:0] step;
   logic [9:0] moved;
@@ -53,7 +53,7 @@ module sar_ctrl (
       window <= 1'b0;
     end else begin
       cmp_en <= next_cycle >= 4'd5;
-      ln <= next_cycle >= 4'd11;
+      ln <= next_cycle >= 4'd10;
       window <= next_cycle <= 4'd4;
     end
 
@@ -76,16 +76,16 @@ module sar_ctrl (
   assign cmp_clk = ~clk & cmp_en;
 
   // Search steps
-  // A trial moves up by the next step when kept (cmp = 0) and down otherwise. Steps 256 to 16 are the binary search
-  // of bits 9 to 4, and the repeated 8 down to 1 walk base + o of the low-noise window. The last decision keeps the
-  // trial or takes one off, which gives the final code.
+  // A trial moves up by the next step when kept (cmp = 0) and down otherwise. Steps 256 to 32 are the binary search
+  // of bits 9 to 5, and 16 down to 1 walk base + o of the low-noise window. The last decision keeps the trial or
+  // takes one off, which gives the final code.
   always_comb
     case (cycle)
       4'd5:    step = 10'd256;
       4'd6:    step = 10'd128;
       4'd7:    step = 10'd64;
       4'd8:    step = 10'd32;
-      4'd9:    step = 10'd16;
+      4'd10:   step = 10'd16;
       4'd11:   step = 10'd8;
       4'd12:   step = 10'd4;
       4'd13:   step = 10'd2;
@@ -95,12 +95,12 @@ module sar_ctrl (
     endcase
 
   // First low-noise trial
-  // It is base + 16 with base = 16 s - 8, clamped to the range 0 to 992.
-  assign segment = {dac[9:5], ~cmp};
+  // It is base + 32 with base = 32 s - 16, clamped to the range 0 to 960.
+  assign segment = {dac[9:6], ~cmp};
   always_comb
-    if (segment == 6'd0) first_fine = 10'd16;
-    else if (segment == 6'd63) first_fine = 10'd1008;
-    else first_fine = {segment, 4'b1000};
+    if (segment == 5'd0) first_fine = 10'd32;
+    else if (segment == 5'd31) first_fine = 10'd992;
+    else first_fine = {segment, 5'b10000};
 
   assign moved = cmp ? dac - step : dac + step;
 
@@ -114,7 +114,7 @@ module sar_ctrl (
     if (!rst_n) dac <= 10'd512;
     else if (finish) dac <= sel && warmup == 4'd0 ? 10'd512 : dout;
     else if (cycle == 4'd4) dac <= 10'd512;
-    else if (cycle == 4'd10) dac <= first_fine;
+    else if (cycle == 4'd9) dac <= first_fine;
     else if (cycle >= 4'd5 && cycle <= 4'd14) dac <= moved;
 
   // Result

@@ -7,7 +7,12 @@ module sar_ctrl_tb;
   localparam real LSB = VREF / 1024.0;
   localparam int HALF = 50;
   localparam int WARMUP = 16;
-  localparam int SWEEP_POINTS = 400;
+  localparam int SWEEP_POINTS = 800;
+  // five fast decisions find a 32-code segment, and six low-noise ones search 64 codes from 16 below it
+  localparam int FAST = 5;
+  localparam int SEGMENT = 1 << (10 - FAST);
+  localparam int WINDOW = 2 * SEGMENT;
+  localparam real CORRECTION = SEGMENT / 2;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -36,8 +41,8 @@ module sar_ctrl_tb;
   endfunction
 
   // Stimulus queue, one entry a conversion
-  // Error modes: 0 none, 1 all fast decisions +8 LSB, 2 all -8 LSB, 3 each uniform in +-8 LSB,
-  // 4 each uniform in +-20 LSB (beyond the correction, so only the reference search is checked).
+  // Error modes: 0 none, 1 all fast decisions +CORRECTION LSB, 2 all -CORRECTION LSB, 3 each uniform within
+  // +-CORRECTION LSB, 4 each uniform within +-2.5 CORRECTION LSB (beyond it, so only the reference search is checked).
   real vin_queue[$];
   int mode_queue[$];
 
@@ -80,15 +85,16 @@ module sar_ctrl_tb;
     real error;
     bit keep;
     check(clk === 1'b0, "cmp_clk rises while clk is high");
-    if (decision < 6) trial = result | (1 << (9 - decision));
+    if (decision < FAST) trial = result | (1 << (9 - decision));
     else trial = base + (offset | (1 << (10 - decision)));
     check(dac === trial[9:0], $sformatf("trial %0d is %0d, expected %0d", decision, dac, trial));
-    check(ln === (decision >= 6), $sformatf("ln is %b at decision %0d", ln, decision));
-    error = decision < 6 ? fast_error[decision] : 0.0;
+    check(ln === (decision >= FAST), $sformatf("ln is %b at decision %0d", ln, decision));
+    error = decision < FAST ? fast_error[decision] : 0.0;
     keep = !(held + error * LSB < dac * LSB);
-    if (decision < 6) begin
+    if (decision < FAST) begin
       if (keep) result = result | (1 << (9 - decision));
-      if (decision == 5) base = result < 8 ? 0 : result - 8 > 992 ? 992 : result - 8;
+      if (decision == FAST - 1)
+        base = result < SEGMENT / 2 ? 0 : result - SEGMENT / 2 > 1024 - WINDOW ? 1024 - WINDOW : result - SEGMENT / 2;
     end else if (keep) begin
       offset = offset | (1 << (10 - decision));
     end
@@ -129,7 +135,7 @@ module sar_ctrl_tb;
     check(top_sample === (c < 4 || (c == 4 && !low)), $sformatf("top_sample in cycle %0d, low %b", c, low));
     check(boost === (c == 0 && !low), $sformatf("boost in cycle %0d, low %b", c, low));
     check(track === (c <= 4 && !(c == 0 && !low)), $sformatf("track in cycle %0d, low %b", c, low));
-    check(ln === (c >= 11), $sformatf("ln in cycle %0d", c));
+    check(ln === (c >= 5 + FAST), $sformatf("ln in cycle %0d", c));
     check(cmp_clk === (c >= 5 && low), $sformatf("cmp_clk in cycle %0d, low %b", c, low));
     check(valid === (c == 0 && edges / 16 > WARMUP), $sformatf("valid in cycle %0d of conversion %0d", c, edges / 16));
     if (c <= 4) check(dac === last_code[conversion_a()], $sformatf("dac %0d is not the preset in cycle %0d", dac, c));
@@ -161,10 +167,10 @@ module sar_ctrl_tb;
     exact = mode != 4;
     foreach (fast_error[i])
       case (mode)
-        1: fast_error[i] = 8.0;
-        2: fast_error[i] = -8.0;
-        3: fast_error[i] = uniform(-8.0, 8.0);
-        4: fast_error[i] = uniform(-20.0, 20.0);
+        1: fast_error[i] = CORRECTION;
+        2: fast_error[i] = -CORRECTION;
+        3: fast_error[i] = uniform(-CORRECTION, CORRECTION);
+        4: fast_error[i] = uniform(-2.5 * CORRECTION, 2.5 * CORRECTION);
         default: fast_error[i] = 0.0;
       endcase
     decision = 0;
@@ -199,7 +205,7 @@ module sar_ctrl_tb;
   always @(dout, ch) if (rst_n) check(edges % 16 == 15, "dout or ch moved outside the end of a conversion");
 
   // Test sequence
-  int boundaries[9] = '{16, 32, 256, 496, 512, 528, 768, 992, 1008};
+  int boundaries[9] = '{32, 64, 256, 480, 512, 544, 768, 960, 992};
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -217,11 +223,11 @@ module sar_ctrl_tb;
     foreach (boundaries[b])
       for (int point = 0; point < SWEEP_POINTS; point++)
         for (int mode = 0; mode < 4; mode++)
-          convert(boundaries[b] - 10.0 + point / 20.0, mode);
-    for (int point = 0; point < 240; point++)
+          convert(boundaries[b] - 20.0 + point / 20.0, mode);
+    for (int point = 0; point < 480; point++)
       for (int mode = 0; mode < 4; mode++) begin
         convert(point / 20.0, mode);
-        convert(1012.0 + point / 20.0, mode);
+        convert(1000.0 + point / 20.0, mode);
       end
     drain();
 

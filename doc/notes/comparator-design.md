@@ -3,7 +3,7 @@
 The comparator is a StrongARM latch with two integration modes. In fast mode the integration nodes P and Q carry
 only their parasitics. In low-noise mode a 340 fF cap_cmim sits on each of them, so the input pair has to draw about
 fifteen times more charge before the latch fires, and the noise drops by the square root of that. The SAR makes its first
-six decisions fast and its last five low-noise (saftemp architecture, Timing and search).
+five decisions fast and its last six low-noise (see the note on the controller, Search).
 
 ## Circuit
 
@@ -119,7 +119,7 @@ architecture and the faster tail, which leaves the 50 ns window half empty.
 - Any difference between the impedance of TOP and VCM at the clock edge turns the kickback into an offset of about
   Qkick x (Rtop - Rvcm) / Tint. At tt, 500 Ohm on the DAC side and none on the VCM side gave -17.7 mV during a fast
   integration and -0.31 mV during a low-noise one. The fast part of this is a fast-minus-low-noise offset, which the
-  8 LSB redundancy must cover together with mismatch.
+  16 LSB redundancy must cover together with mismatch.
 - The benches drive CLK with sg13g2_inv_1. A weaker CMP_CLK driver slows the fast decision.
 - Both benches need `may_fail = ["edge", "tp", "tn", "tlp", "tlq"]` in their entry, so that a wrong decision leaves
   the delay unprinted instead of voiding the run.

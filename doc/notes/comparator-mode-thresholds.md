@@ -106,3 +106,12 @@ simulated). The budget of the wider window is its 15.6 mV less the same 1.5 mV o
 A larger latch NMOS slows the regeneration and so the fast decision (1.22 ns at slow_hot against the 3 ns limit). A
 larger pair also raises the integration gain, which lowers the latch share a little. The wider window keeps the
 comparator and the count of decisions, and costs one more low-noise decision a conversion.
+
+## On the extracted comparator
+
+Once the comparator was drawn, `signoff sim signoff/saftemp.toml comparator_offset --corner slow_hot --samples 20`
+simulated its extracted netlist. The fast-mode sigma grew to 6.04 mV and the low-noise one to 4.66 mV, because the
+wiring on P, Q, XP and XQ slows the fast regeneration, and the largest difference reached 3.80 mV (sample 20) with a
+sigma of 1.17 mV. The row still passes, but at 0.2 mV from its bound. We took the wider window of the table above: the
+controller now makes 5 fast and 6 low-noise decisions and repairs 16 LSB. The row keeps its bound of 4.0 mV, which was
+set for the 8 LSB window, so it now holds 7.8 mV of margin against the 11.8 mV that the wider window leaves.

@@ -53,24 +53,29 @@ input moves at a time, so none of them can glitch.
 
 ## Search
 
-Six fast decisions (cycles 5 to 10) find the 16-code segment s as a binary search of bits 9 to 4. Five low-noise
-decisions (cycles 11 to 15) then search the 32-code window from base = clamp(16 s - 8, 0, 992): with an offset o that
-starts at 0, the trial for j = 4 down to 0 is base + (o | 1 << j), and the bit is kept when `cmp` = 0. The code is
-base + o. A fast decision that is wrong by up to 8 LSB is corrected, because every kept trial T still satisfies
-VIN >= T - 8 and every dropped one VIN < T + 8.
+Five fast decisions (cycles 5 to 9) find the 32-code segment s as a binary search of bits 9 to 5. Six low-noise
+decisions (cycles 10 to 15) then search the 64-code window from base = clamp(32 s - 16, 0, 960): with an offset o that
+starts at 0, the trial for j = 5 down to 0 is base + (o | 1 << j), and the bit is kept when `cmp` = 0. The code is
+base + o. A fast decision that is wrong by up to 16 LSB is corrected, because every kept trial T still satisfies
+VIN >= T - 16 and every dropped one VIN < T + 16.
+
+The split was six fast and five low-noise decisions over a 32-code window until the comparator was drawn. On the
+extracted comparator the fast threshold of one of 20 mismatch samples at slow_hot lay 3.8 mV from its low-noise one,
+against the 4.0 mV that an 8 LSB window leaves after kickback and fast noise (see the note on the comparator's mode
+thresholds). One more low-noise decision doubles the repair for the same eleven decisions.
 
 In the RTL this is written as a walk. Each decision moves the trial up by the next step when the bit is kept and down
-otherwise, with the steps 256, 128, 64, 32, 16, 8, 8, 4, 2, 1. The move after the last fast decision is taken from s
-directly, so the clamp of the window applies (first low-noise trial 16 for s = 0 and 1008 for s = 63). After the last
-decision the code is the trial, or the trial minus 1 when `cmp` = 1. One adder and subtractor serves every step. The
-first conversion of the transistor check below shows it:
+otherwise, with the steps 256, 128, 64, 32, 16, 16, 8, 4, 2, 1. The move after the last fast decision is taken from s
+directly, so the clamp of the window applies (first low-noise trial 32 for s = 0 and 992 for s = 31). After the last
+decision the code is the trial, or the trial minus 1 when `cmp` = 1. One adder and subtractor serves every step. For
+VIN at 289.5 LSB with no error the walk reads:
 
 | cycle | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | code |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| trial | 512 | 256 | 384 | 320 | 288 | 304 | 296 | 288 | 292 | 290 | 289 | |
-| cmp | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 289 |
+| trial | 512 | 256 | 384 | 320 | 288 | 304 | 288 | 296 | 292 | 290 | 289 | |
+| cmp | 1 | 0 | 1 | 1 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | 289 |
 
-Here s = 18, base = 280 and o = 9.
+Here s = 9, base = 272 and o = 17.
 
 ## Presets, dout and valid
 
@@ -129,9 +134,9 @@ cell. A bench includes the kit's `sg13g2_stdcell.spice` itself.
 The model is an ideal 10-bit DAC against the 1.0 V reference and a comparator that holds VIN from the falling edge of
 `top_sample` and can add an error to fast decisions. The bench compares each trial with the search written as above,
 and each code with floor(1024 VIN / VREF). Inputs are random, then swept in 0.05 LSB steps across the segment
-boundaries at 16, 32, 256, 496, 512, 528, 768, 992 and 1008 and near both ends of the range, each with no error, +8 LSB,
--8 LSB and random errors up to 8 LSB on every fast decision. Errors up to 20 LSB are also run, where only the reference
-search is checked. It also checks the level of every output in every half cycle, that outputs move only at clock edges,
+boundaries at 32, 64, 256, 480, 512, 544, 768, 960 and 992 and near both ends of the range, each with no error,
++16 LSB, -16 LSB and random errors up to 16 LSB on every fast decision. Errors up to 40 LSB are also run, where only the
+reference search is checked. It also checks the level of every output in every half cycle, that outputs move only at clock edges,
 `ln` only while `cmp_clk` is low, `valid` and `ch` around the warm-up, the preset at cycle 0, and the reset values after
 an asynchronous reset in the middle of a conversion. The reset test starts from power-up and from states poisoned with
 an unknown `cmp`, asserts and releases `rst_n` at random times, and counts outputs that are x or z afterwards. Both
