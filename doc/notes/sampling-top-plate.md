@@ -28,7 +28,8 @@ larger error of the two channel orders and must stay below 0.25 LSB at slow_cold
 | tt | 1.01 | +1.01 | +0.07 | -0.81 mV | -0.03 mV |
 | fast_cold | 0.25 | +0.25 | +0.05 | -0.08 mV | 0.00 mV |
 
-The TOP - VCM columns are for the VPTAT conversion. At slow_cold the VPTAT node is still 15.3 LSB high at the
+At the crossing of ss with bcs passives, 1.08 V and 27 degC, the error is 4.16 LSB (TOP 28.9 mV below VCM at the end
+of the preset). The TOP - VCM columns are for the VPTAT conversion. At slow_cold the VPTAT node is still 15.3 LSB high at the
 sampling instant, and the held charge adds another 4.9 LSB through TOP - VCM. VBE is not affected, because its
 source is about 5 kOhm.
 
