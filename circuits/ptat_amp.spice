@@ -20,9 +20,9 @@ XM6 GP X VDD VDD sg13_lv_pmos w=80u l=2u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103
 XM7 GP BIAS VSS VSS sg13_lv_nmos w=3u l=8u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * Miller compensation
-* 2 pF with about 125 kOhm in series: the zero sits near the output pole and keeps 69 deg or more
-XRZ X CZ VSS rppd w=0.5u l=240u b=0
-XCC CZ GP cap_cmim w=36.5u l=36.5u
+* 2.6 pF with about 170 kOhm in series: GP carries 16.5 mirror units, and the zero sits near its pole
+XRZ X CZ VSS rppd w=0.5u l=320u b=0
+XCC CZ GP cap_cmim w=42u l=42u
 
 * bias diode, fed 1 uA from the core
 XMB BIAS BIAS VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -1,24 +1,47 @@
 * PTAT output legs: VPTAT on R2 and VBE of Q3
 .subckt ptat_out VDD VSS GP VPTAT VBE
 
-* VPTAT leg, four mirror units (8 uA)
+* VPTAT leg, twelve mirror units (24 uA)
+* Three times the first cut's current into a third of its resistance, so VPTAT settles behind the array's kick at
+* the start of tracking within the 400 ns window (R2 C about 50 ns with 2.2 pF).
 XM1 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XM2 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XM3 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XM4 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM5 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM6 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM7 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM8 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM9 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM10 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM11 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM12 VPTAT GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* R2, seven units of R1 (60 kOhm)
-* 7/3 of R1 with four units of current gives VPTAT = 9.33 UT ln 8, about 0.52 V at 27 degC
-XR2a VPTAT R2A VSS rppd w=0.5u l=16.6u b=0
-XR2b R2A R2B VSS rppd w=0.5u l=16.6u b=0
-XR2c R2B R2C VSS rppd w=0.5u l=16.6u b=0
-XR2d R2C R2D VSS rppd w=0.5u l=16.6u b=0
-XR2e R2D R2E VSS rppd w=0.5u l=16.6u b=0
-XR2f R2E R2F VSS rppd w=0.5u l=16.6u b=0
-XR2g R2F VSS VSS rppd w=0.5u l=16.6u b=0
+* R2, three strings of seven units of R1 in parallel (20 kOhm)
+XR2a1 VPTAT R2a1 VSS rppd w=0.5u l=16.6u b=0
+XR2a2 R2a1 R2a2 VSS rppd w=0.5u l=16.6u b=0
+XR2a3 R2a2 R2a3 VSS rppd w=0.5u l=16.6u b=0
+XR2a4 R2a3 R2a4 VSS rppd w=0.5u l=16.6u b=0
+XR2a5 R2a4 R2a5 VSS rppd w=0.5u l=16.6u b=0
+XR2a6 R2a5 R2a6 VSS rppd w=0.5u l=16.6u b=0
+XR2a7 R2a6 VSS VSS rppd w=0.5u l=16.6u b=0
+XR2b1 VPTAT R2b1 VSS rppd w=0.5u l=16.6u b=0
+XR2b2 R2b1 R2b2 VSS rppd w=0.5u l=16.6u b=0
+XR2b3 R2b2 R2b3 VSS rppd w=0.5u l=16.6u b=0
+XR2b4 R2b3 R2b4 VSS rppd w=0.5u l=16.6u b=0
+XR2b5 R2b4 R2b5 VSS rppd w=0.5u l=16.6u b=0
+XR2b6 R2b5 R2b6 VSS rppd w=0.5u l=16.6u b=0
+XR2b7 R2b6 VSS VSS rppd w=0.5u l=16.6u b=0
+XR2c1 VPTAT R2c1 VSS rppd w=0.5u l=16.6u b=0
+XR2c2 R2c1 R2c2 VSS rppd w=0.5u l=16.6u b=0
+XR2c3 R2c2 R2c3 VSS rppd w=0.5u l=16.6u b=0
+XR2c4 R2c3 R2c4 VSS rppd w=0.5u l=16.6u b=0
+XR2c5 R2c4 R2c5 VSS rppd w=0.5u l=16.6u b=0
+XR2c6 R2c5 R2c6 VSS rppd w=0.5u l=16.6u b=0
+XR2c7 R2c6 VSS VSS rppd w=0.5u l=16.6u b=0
 
 * VBE leg, two mirror units (4 uA), Q3 without self-heating as in the core
-XM5 VBE GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XM6 VBE GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM13 VBE GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM14 VBE GP VDD VDD sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XQ3 VBE VBE VSS VSS npn13G2 selft=0
 .ends ptat_out

@@ -13,7 +13,7 @@ units), so VPTAT is 4 x 7/3 x UT ln 8 and does not depend on the sheet resistanc
 | ptat_core | GP VQ1 VR1 BIAS VDD VSS | GP is the mirror gate line (input). VQ1 is the Q1 node, VR1 the top of R1. BIAS sources 1 uA into the amplifier's bias diode. Holds the wire estimates of GP, VQ1 and VR1. |
 | ptat_amp | INN INP BIAS GP VDD VSS | INN from VQ1, INP from VR1, output on GP. BIAS is its own bias diode node. |
 | startup | GP VR1 BIAS VDD VSS | Pulls GP low and holds VR1 low while the current mirrored into BIAS is small. |
-| ptat_out | VDD VSS GP VPTAT VBE | VPTAT on R2 (60 kOhm), VBE of Q3 at 4 uA. |
+| ptat_out | VDD VSS GP VPTAT VBE | VPTAT on R2 (20 kOhm) at 24 uA, VBE of Q3 at 4 uA. |
 
 The top level instantiates them as follows (gp, vq1, vr1 and bias are internal nets):
 
@@ -35,9 +35,10 @@ That leaves 295 mV across the pair at slow_cold, and the tail keeps 215 mV at sl
 twice the load at twice its current, so the first stage sits balanced. The amplifier's bias diode takes its 1 uA
 from a half unit in the core, so the whole front end has no other reference and needs the start-up circuit.
 
-The loop is compensated with 2 pF from GP to the first-stage output through about 125 kOhm. The zero sits close to
-the pole of GP, which carries the gates of 8.5 mirror units. The loop keeps 69 deg or more at the four corners, with
-about 10 dB of gain margin, and 67 deg or more at the crossings of process, supply and temperature that we ran.
+The loop is compensated with 2.6 pF from GP to the first-stage output through about 170 kOhm. The zero sits close
+to the pole of GP, which carries the gates of 16.5 mirror units since the VPTAT leg was tripled. In the sign-off run
+of 2026-12-25 the loop keeps 74.7 deg or more at the four corners, and 71.6 deg or more at the crossings that
+`make crossings` ran the same day.
 
 The start-up circuit compares a fixed 0.07 to 0.26 uA pull-up (two 0.15u/20u PMOS in series, gate at VSS) with half
 of the amplifier's bias current. While the bias current is below that, KICK is high, GP is pulled low through a weak
@@ -78,6 +79,16 @@ VPTAT 398, 516 and 698 mV, and VBE 781, 704 and 585 mV at -40, 27 and 125 degC.
 
 The VPTAT time constant includes the worst-case cmim load of the bench, which is above 2.4 pF. R2 alone times
 2.4 pF is 156 ns at slow_cold.
+
+The table above is for the first cut, whose VPTAT leg ran 8 uA into 60 kOhm. With the leg of 24 uA into 20 kOhm
+and the larger compensation, the sign-off run of 2026-12-25 gave these figures, and the others moved little:
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| phase margin (deg) | 78.4 | 83.8 | 79.8 | 74.7 |
+| supply current (uA) | 39.3 | 27.9 | 46.8 | 34.1 |
+| VPTAT output resistance (kOhm) | 19.8 | 21.6 | 21.5 | 17.8 |
+| VPTAT time constant with its load (ns) | 50 | 61 | 62 | 41 |
 
 ## Mismatch
 
