@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out circuits/cdac.spice, the binary cap_cmim array and its switch slices."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -17,24 +18,40 @@ GROUND_WIDTH_PER_UNIT = 0.025
 SMALLEST = 0.3
 
 
+# The kit's model loses current on wide single fingers (a 32 um PMOS passed about 80 times less than the same width
+# in 4 um fingers), so wide switches are split into fingers of at most this width.
+FINGER = 4.0
+
+
 def mos(name, drain, gate, source, bulk, kind, width):
-    area = width * 0.34
-    perimeter = 2 * (width + 0.34)
-    return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l=0.13u "
-            f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u")
+    fingers = max(1, math.ceil(width / FINGER - 1e-9))
+    finger = width / fingers
+    # drain strips between the gates, source strips at both ends
+    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+    shape = f"w={width:g}u l=0.13u" + (f" ng={fingers}" if fingers > 1 else "")
+    return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} {shape} "
+            f"ad={drains * finger * 0.34:.4g}p as={sources * finger * 0.34:.4g}p "
+            f"pd={drains * 2 * (finger + 0.34):.4g}u ps={sources * 2 * (finger + 0.34):.4g}u")
 
 
 def switch_width(units, per_unit):
     return max(SMALLEST, round(units * per_unit, 2))
 
 
+def drive(width):
+    """Kit drive strength for a switch gate: one inv_1 for every 4 um of gate."""
+    return next(size for size in (1, 2, 4, 8, 16) if size >= width / FINGER or size == 16)
+
+
 def slice_lines(bit):
-    """One bottom-plate slice: break-before-make logic, three switches, its units."""
+    """One bottom-plate slice: break-before-make logic, its drivers, three switches and its units."""
     name = "dummy" if bit is None else str(bit)
     plate = f"bottom_{name}"
     data = "VSS" if bit is None else f"D{bit}"
     units = 1 if bit is None else 2 ** bit
     n_track, p_track = TRACK_SWITCH.get(bit, (SMALLEST, 2 * SMALLEST))
+    reference = switch_width(units, REFERENCE_WIDTH_PER_UNIT)
+    ground = switch_width(units, GROUND_WIDTH_PER_UNIT)
     lines = [f"* slice {name}: {units} unit{'s' if units > 1 else ''}"]
 
     # break-before-make
@@ -43,22 +60,29 @@ def slice_lines(bit):
         f"Xtrack_on_{name} track_on_{name} track_bar ref_{name} gnd_{name} VDD VSS sg13g2_nor3_1",
         f"Xref_on_{name} ref_on_{name} track_buffered data_bar_{name} track_{name} gnd_{name} VDD VSS sg13g2_nor4_1",
         f"Xgnd_on_{name} gnd_on_{name} track_buffered {data} track_{name} ref_{name} VDD VSS sg13g2_nor4_1",
-        f"Xtrack_bar_{name} track_gate_bar_{name} track_on_{name} VDD VSS sg13g2_inv_1",
-        f"Xtrack_buf_{name} track_{name} track_gate_bar_{name} VDD VSS sg13g2_inv_1",
-        f"Xref_bar_{name} ref_gate_bar_{name} ref_on_{name} VDD VSS sg13g2_inv_1",
-        f"Xref_buf_{name} ref_{name} ref_gate_bar_{name} VDD VSS sg13g2_inv_1",
-        f"Xgnd_bar_{name} gnd_gate_bar_{name} gnd_on_{name} VDD VSS sg13g2_inv_1",
-        f"Xgnd_buf_{name} gnd_{name} gnd_gate_bar_{name} VDD VSS sg13g2_inv_1",
+        f"Xref_sense_{name} ref_{name} ref_gate_bar_{name} VDD VSS sg13g2_inv_1",
     ]
+
+    # gate drivers, sized with their switch
+    lines += [
+        f"Xtrack_bar_{name} track_gate_bar_{name} track_on_{name} VDD VSS sg13g2_inv_{drive(p_track)}",
+        f"Xtrack_buf_{name} track_{name} track_gate_bar_{name} VDD VSS sg13g2_inv_{drive(n_track)}",
+        f"Xgnd_buf_{name} gnd_{name} gnd_on_{name} VDD VSS sg13g2_buf_{max(drive(ground), 1)}",
+    ]
+    if bit is not None:
+        lines += [
+            f"Xref_pre_{name} ref_pre_{name} ref_on_{name} VDD VSS sg13g2_buf_{max(1, drive(reference) // 4)}",
+            f"Xref_bar_{name} ref_gate_bar_{name} ref_pre_{name} VDD VSS sg13g2_inv_{drive(reference)}",
+        ]
+    else:
+        lines.append(f"Xref_bar_{name} ref_gate_bar_{name} ref_on_{name} VDD VSS sg13g2_inv_1")
 
     # switches
     lines.append(mos(f"XMtn_{name}", "VIN", f"track_{name}", plate, "VSS", "nmos", n_track))
     lines.append(mos(f"XMtp_{name}", "VIN", f"track_gate_bar_{name}", plate, "VDD", "pmos", p_track))
     if bit is not None:
-        lines.append(mos(f"XMref_{name}", "VREF", f"ref_gate_bar_{name}", plate, "VDD", "pmos",
-                         switch_width(units, REFERENCE_WIDTH_PER_UNIT)))
-    lines.append(mos(f"XMgnd_{name}", plate, f"gnd_{name}", "VSS", "VSS", "nmos",
-                     switch_width(units, GROUND_WIDTH_PER_UNIT)))
+        lines.append(mos(f"XMref_{name}", "VREF", f"ref_gate_bar_{name}", plate, "VDD", "pmos", reference))
+    lines.append(mos(f"XMgnd_{name}", plate, f"gnd_{name}", "VSS", "VSS", "nmos", ground))
 
     # units
     lines += [f"XC{name}_{index} TOP {plate} cap_cmim {UNIT}" for index in range(units)]
@@ -80,6 +104,15 @@ def netlist():
         "* top plate to VCM: 2/4 um keeps it below 20 kOhm at 0.6 V, slow and cold",
         mos("XMtop_n", "TOP", "TOP_SAMPLE", "VCM", "VSS", "nmos", 2.0),
         mos("XMtop_p", "TOP", "top_sample_bar", "VCM", "VDD", "pmos", 4.0),
+        "",
+        "* preset switch, on while TOP_SAMPLE is high and TRACK low",
+        "* Its PMOS has a well of its own at VCM, so body effect leaves it on near mid-rail at ss, 1.08 V and -40 degC.",
+        "* The search lifts TOP up to VREF/2 above VCM, which forward-biases that well by as much; at ff, 1.08 V and",
+        "* 125 degC the sampled charge came out the same with the well at VDD.",
+        "Xpreset_on preset TOP_SAMPLE track_bar VDD VSS sg13g2_and2_1",
+        "Xpreset_bar preset_bar preset VDD VSS sg13g2_inv_2",
+        mos("XMpreset_n", "TOP", "preset", "VCM", "VSS", "nmos", 4.0),
+        mos("XMpreset_p", "TOP", "preset_bar", "VCM", "VCM", "pmos", 8.0),
         "",
         "* wire estimates",
         "Ctop_wire TOP VSS 30f",
