@@ -1,11 +1,12 @@
 saftemp sampling path: preset from the other channel's code, tracking and the sampled charge
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* benches/sampling.py puts the corner's models, the cells, the front end's starting point and the channel codes
+* ahead of this body.
 * KLU: with Sparse 1.3 the operating point failed for some preset codes (804 at slow_cold, for one).
 .options method=gear reltol=1e-4 klu
 
-* channel codes, replaced by those of the unloaded sources in the control block
-.param code_ptat = 399
-.param code_vbe = 809
+* channel codes of the unloaded sources at the corner (code_ptat, code_vbe), set ahead of this body
+.csparam code_ptat_cs = {code_ptat}
+.csparam code_vbe_cs = {code_vbe}
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * supply and reference through their source impedance
@@ -14,16 +15,10 @@ Rsupply vdd_source vdd 1
 Vreference vref_source 0 {vref}
 Rreference vref_source vref 10
 
-* PTAT current of the core
-* The mirror line is biased with UT ln 8 / R1, with R1 the core's three rppd units at the corner, so the output
-* legs give the front end's VPTAT and VBE behind their own mirrors, R2 and Q3.
-Vreplica replica_top 0 54m
-XRreplica_a replica_top replica_a 0 rppd w=0.5u l=16.6u b=0
-XRreplica_b replica_a replica_b 0 rppd w=0.5u l=16.6u b=0
-XRreplica_c replica_b 0 0 rppd w=0.5u l=16.6u b=0
-Bcore gp 0 I = 8.617e-5*(temper + 273.15)*ln(8)*(-i(Vreplica))/54m
-XMdiode gp gp vdd vdd sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Cgp_wire gp 0 50f
+* front end, started at its own operating point
+Xcore gp vq1 vr1 bias vdd 0 ptat_core
+Xamp vq1 vr1 bias gp vdd 0 ptat_amp
+Xstart gp vr1 bias vdd 0 startup
 Xout vdd 0 gp vptat vbe ptat_out
 
 * sampling path, with the comparator held in reset as TOP's load
@@ -33,6 +28,9 @@ Xvcm vref vcm top_sample boost vdd 0 vcm_ref
 Xcmp top vcm cmp_clk ln cmp cmp_bar vdd 0 comparator
 Xclock_low cmp_clk vdd 0 sg13g2_tielo
 Xmode_low ln vdd 0 sg13g2_tielo
+
+* TOP and VCM start at mid-reference; without this the fast_cold operating point failed in the core's Q1
+.nodeset v(top)={vref/2} v(vcm)={vref/2}
 
 * controller outputs
 * Three conversions of 16 cycles at 10 MHz: VBE (from a settled start), VPTAT preset from the VBE code, and VBE
@@ -81,19 +79,6 @@ Xcode9 dac9 vdd 0 code_line weight=512
 .control
 save v(vptat) v(vbe) v(vin) v(top) v(vcm) v(vref) v(sel) v(top_sample) v(boost) v(track) i(vsupply) i(vreference)
 
-* channel codes of the unloaded sources
-op
-let lsb = v(vref)/1024
-let code_ptat = floor(v(vptat)/lsb + 0.5)
-let code_vbe = floor(v(vbe)/lsb + 0.5)
-set ptat_code = "$&code_ptat"
-set vbe_code = "$&code_vbe"
-alterparam code_ptat = $ptat_code
-alterparam code_vbe = $vbe_code
-reset
-echo "code_ptat = $ptat_code"
-echo "code_vbe = $vbe_code"
-
 tran 1n 4u
 let offset = v(top) - v(vcm)
 
@@ -102,8 +87,8 @@ let starts = vector(2)
 let starts[0] = 1.6u
 let starts[1] = 3.2u
 let codes = vector(2)
-let codes[0] = $ptat_code
-let codes[1] = $vbe_code
+let codes[0] = code_ptat_cs
+let codes[1] = code_vbe_cs
 let errors = vector(2)
 let boost_ends = vector(2)
 let sample_ends = vector(2)

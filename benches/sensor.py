@@ -1,119 +1,21 @@
 #!/usr/bin/env python3
 """Whole-sensor bench: the front end's operating point, two pairs from reset, and at tt the controller replay."""
 
-import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import sensor_measure as measure
+from frontend_start import BenchError, deck, initial_conditions, number, operating_point, setting, simulate, split
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC_IMAGE = ROOT / "build/rtl/sar_ctrl_cosim.vvp"
 LOGIC_WRAPPER = ROOT / "build/rtl/sar_ctrl_logic.spice"
 TOP = ROOT / "circuits/saftemp.spice"
-BOLTZMANN_OVER_Q = 8.617333e-5
 
 # the first pair from reset, which the replay covers: reset, then 32 cycles from the rising edge at 150 ns
 REPLAY_STOP = 3.36e-6
 PAIR_START = 150e-9
 PAIR = 32 * measure.PERIOD
-
-# operating point of the front end at 27 degC, the start of the temperature sweep
-TYPICAL = {"gp": 0.63, "vq1": 0.686, "vr1": 0.686, "bias": 0.357, "xcore.vq2": 0.63, "vptat": 0.516, "vbe": 0.704}
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                    r"transient op started|unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    try:
-        return os.environ[f"SIGNOFF_{name}"]
-    except KeyError:
-        raise BenchError(f"SIGNOFF_{name} is not set") from None
-
-
-def number(name):
-    text = setting(name)
-    try:
-        return float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_{name} is not a number: {text!r}") from None
-
-
-def deck(title, body, includes, folder, name):
-    """A deck from a title, the corner's header and cells, and a body; written into the run folder."""
-    lines = [title, *(f'.include "{path}"' for path in includes), body.rstrip(), ".end", ""]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines))
-    return path
-
-
-def split(path):
-    """Title line and body of a bench deck, less its .end."""
-    text = path.read_text()
-    title, _, body = text.partition("\n")
-    return title, re.sub(r"(?im)^\.end\s*$", "", body)
-
-
-def simulate(path, folder):
-    """Run ngspice on one deck in the run folder; any error, or a run that stops early, fails the bench."""
-    log = path.with_suffix(".log")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {path.name}, see {log}")
-    if found := ERRORS.search(text):
-        raise BenchError(f"ngspice on {path.name}: {found.group(0).strip()}, see {log}")
-    return text
-
-
-def operating_point(includes, folder, temperature):
-    """The front end alone, swept in temperature from 27 degC to the corner, so each point starts from the last."""
-    # a sweep of one point leaves scalars, so 27 degC starts from 26
-    start, step = (27, -1) if temperature < 27 else (26 if temperature == 27 else 27, 1)
-    nodeset = " ".join(f"v({node})={value}" for node, value in TYPICAL.items())
-    nodes = list(TYPICAL)
-    body = "\n".join([
-        ".options method=gear reltol=1e-4",
-        "Vsupply vdd 0 {vdd}",
-        "Xcore gp vq1 vr1 bias vdd 0 ptat_core",
-        "Xamp vq1 vr1 bias gp vdd 0 ptat_amp",
-        "Xstart gp vr1 bias vdd 0 startup",
-        "Xout vdd 0 gp vptat vbe ptat_out",
-        f".nodeset {nodeset}",
-        ".control",
-        f"dc temp {start} {temperature:g} {step}",
-        "let last = length(v(vptat)) - 1",
-        *(f"print v({node})[last]" for node in nodes),
-        ".endc",
-    ])
-    text = simulate(deck("saftemp front end, operating point at the corner", body, includes, folder,
-                         "frontend"), folder)
-    found = {}
-    for node in nodes:
-        match = re.search(rf"(?im)^v\({re.escape(node)}\)\[last\]\s*=\s*(\S+)", text)
-        if not match:
-            raise BenchError(f"the front-end operating point printed no v({node})")
-        found[node] = float(match.group(1))
-
-    running_core(found, temperature)
-    return found
-
-
-def running_core(nodes, temperature):
-    """The running core carries about UT ln 8 across R1; the zero-current state does not."""
-    drop = nodes["vr1"] - nodes["xcore.vq2"]
-    expected = BOLTZMANN_OVER_Q * (temperature + 273.15) * math.log(8)
-    if not 0.75 < drop / expected < 1.25:
-        raise BenchError(f"the front end settled with {1e3 * drop:.1f} mV across R1, not the running core")
 
 
 def replay(logic, includes, folder, supply):
@@ -133,9 +35,8 @@ def main():
     includes = [setting("HEADER"), setting("NETLIST")]
 
     start = operating_point(includes, folder, temperature)
-    conditions = [".ic v(xanalog.top)=0.6 v(xanalog.vcm)=0.6",
-                  ".ic " + " ".join(f"v(xanalog.{node})={value:.6g}" for node, value in start.items())]
-    (folder / "start.spice").write_text("\n".join(conditions) + "\n")
+    (folder / "start.spice").write_text(".ic v(xanalog.top)=0.6 v(xanalog.vcm)=0.6\n"
+                                        + initial_conditions(start, "xanalog."))
 
     # ngspice lowers the case of the path that d_cosim loads, so the image is linked into the run folder
     image = folder / LOGIC_IMAGE.name

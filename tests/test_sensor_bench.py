@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import sensor  # noqa: E402
+import frontend_start  # noqa: E402
+import sensor  # noqa: E402, F401
 import sensor_measure as measure  # noqa: E402
 
 SUPPLY = 1.2
@@ -89,22 +90,22 @@ def test_charge_of_a_known_current():
 
 
 def test_running_core_is_told_from_a_dead_one():
-    sensor.running_core({"vr1": 0.686, "xcore.vq2": 0.6323}, 27.0)
-    with pytest.raises(sensor.BenchError):
-        sensor.running_core({"vr1": 0.686, "xcore.vq2": 0.686}, 27.0)
-    with pytest.raises(sensor.BenchError):
-        sensor.running_core({"vr1": 0.686, "xcore.vq2": 0.686 - 2 * 0.0537}, 27.0)
-    with pytest.raises(sensor.BenchError):
+    frontend_start.running_core({"vr1": 0.686, "xcore.vq2": 0.6323}, 27.0)
+    with pytest.raises(frontend_start.BenchError):
+        frontend_start.running_core({"vr1": 0.686, "xcore.vq2": 0.686}, 27.0)
+    with pytest.raises(frontend_start.BenchError):
+        frontend_start.running_core({"vr1": 0.686, "xcore.vq2": 0.686 - 2 * 0.0537}, 27.0)
+    with pytest.raises(frontend_start.BenchError):
         # the same drop read at twice the absolute temperature
-        sensor.running_core({"vr1": 0.686, "xcore.vq2": 0.6323}, 2 * 300.15 - 273.15)
+        frontend_start.running_core({"vr1": 0.686, "xcore.vq2": 0.6323}, 2 * 300.15 - 273.15)
 
 
 def test_missing_or_garbled_setting_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    with pytest.raises(sensor.BenchError):
-        sensor.number("VDD")
+    with pytest.raises(frontend_start.BenchError):
+        frontend_start.number("VDD")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
-    with pytest.raises(sensor.BenchError):
-        sensor.number("VDD")
+    with pytest.raises(frontend_start.BenchError):
+        frontend_start.number("VDD")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert sensor.number("VDD") == 1.2
+    assert frontend_start.number("VDD") == 1.2
