@@ -11,8 +11,9 @@ saftemp controller on transistors, replaying the first pair of the whole-sensor 
 Vcontroller vdd_ctrl 0 {vdd}
 Vloads vdd_load 0 {vdd}
 
-* clock and reset as in the whole-sensor run
-Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
+* clock and reset as in the whole-sensor run, with 300 ps clock edges
+* With the 100 ps edges of the whole-sensor run the step collapsed at a clock edge (550 ns at tt).
+Vclock clock_source 0 pulse(0 {vdd} 50n 300p 300p 49.7n 100n)
 Rclock clock_source clk 50
 Vreset reset_source 0 pwl(0 0 100n 0 100.1n {vdd})
 Rreset reset_source rst_n 50
