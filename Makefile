@@ -54,7 +54,7 @@ check: test signoff
 CROSSINGS := fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
 crossings: netlists
 	mkdir -p build
-	signoff sim flow/crossings.toml supply loop startup comparator_fast comparator_ln sensor --corner $(CROSSINGS) -j 3 \
+	signoff sim flow/crossings.toml supply loop startup comparator_fast comparator_ln sampling sensor --corner $(CROSSINGS) -j 3 \
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
