@@ -154,7 +154,10 @@ Review of the first cut
        17 to 30 kOhm top switch. TOP is still 95 mV off VCM at the end of the boost, and the 60 kOhm VPTAT node
        carries the rest, so VPTAT is sampled about 20 LSB high.
      - blocker
-     - SAMPLING_FIX
+     - The VPTAT leg now runs 24 uA into 20 kOhm, and a 4/8 um preset switch with its PMOS in an n-well at VCM
+       joins the top switch while the plates are preset. At slow_cold TOP ends the preset 6.3 mV off VCM and VPTAT
+       is sampled 1.40 LSB high (0.28 LSB at slow_hot), so the row is still open. The whole sensor converts
+       within 2 LSB at every corner.
      - sampling prints the sampled error against the unloaded source at slow_cold and slow_hot, a row of our own
        (at most 0.25 LSB); sensor at every corner.
    * - T2

@@ -22,52 +22,59 @@ the integration nodes.
 
 ## Results
 
-The figures below are schematic simulations in ngspice with the kit's corner models and estimated wire loads, from
-before the comparator was drawn; its extracted figures are in the note on the comparator layout. They come from one `signoff run` of `signoff/saftemp.toml` without its sensor bench on
-2026-12-25 (front end, comparator, controller) and from `signoff sim signoff/saftemp.toml sensor --corner tt` on the
-same day (whole sensor). Each row is the worst over the corners tt, slow_hot, slow_cold and fast_cold unless a corner
-is named.
+The figures below come from one `signoff run` of `signoff/saftemp.toml` on 2026-12-25 (SIGNOFF OPEN, with the
+sampling row and the model's rows open). They are ngspice simulations with the kit's corner models and estimated
+wire loads: the comparator is its extracted layout, and every other block is its schematic. Each row is the worst
+over the corners tt, slow_hot, slow_cold and fast_cold unless a corner is named.
 
 | row | limit | result | where | source |
 |---|---|---|---|---|
-| front-end reading shift over 1.08 to 1.32 V at 27 degC | 1.0 degC | 0.20 degC | slow_hot | schematic |
-| PTAT-core loop phase margin | 55 deg | 69.1 deg | fast_cold | schematic |
-| PTAT current 20 us after a supply ramp | 1 % | 4e-6 % | slow_hot | schematic |
-| low-noise comparator noise (estimate) | 150 uVrms | 108 uVrms | slow_hot | schematic, estimate |
-| low-noise decision, 10 uV input | 50 ns | 24.9 ns | slow_hot | schematic |
-| fast decision, 1 mV input | 3.0 ns | 1.22 ns | slow_hot | schematic |
-| whole sensor, code error of both codes of the last pair | 2 LSB | 1 LSB (D_PTAT 530 against 529, D_VBE 720 against 720) | tt | schematic |
-| whole sensor, average power | 100 uW | 60.3 uW | tt | schematic |
+| front-end reading shift over 1.08 to 1.32 V at 27 degC | 1.0 degC | 0.30 degC | slow_hot | schematic |
+| PTAT-core loop phase margin | 55 deg | 74.7 deg | fast_cold | schematic |
+| PTAT current 20 us after a supply ramp | 1 % | 2e-5 % | slow_hot | schematic |
+| low-noise comparator noise (estimate) | 150 uVrms | 102.9 uVrms | slow_hot | extracted, estimate |
+| low-noise decision, 10 uV input | 50 ns | 27.6 ns | slow_hot | extracted |
+| fast decision, 1 mV input | 3.0 ns | 2.19 ns | slow_hot | extracted |
+| whole sensor, code error of both codes of the last pair | 2 LSB | 2 LSB (D_PTAT 411 against 409) | slow_cold | schematic, extracted comparator |
+| whole sensor at typical | 2 LSB | 1 LSB (D_PTAT 529 against 528, D_VBE 721 against 720) | tt | schematic, extracted comparator |
+| whole sensor, average power | 100 uW | 80.8 uW (analog 64.4, controller 16.4) | tt | schematic, extracted comparator |
+| charge held by the array against the source (our own row) | 0.25 LSB | **1.40 LSB, open** | slow_cold | schematic, extracted comparator |
+| fast against low-noise threshold on 20 mismatch samples (our own row) | 4.0 mV | 3.80 mV | slow_hot | extracted |
+| controller replay on transistors against the logic (our own row) | 0 | 0 | tt | schematic |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | Icarus |
-| controller through OpenROAD: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 6.46 ns, 0.103 ns, 0 | slow and fast Liberty | layout of the standard cells |
+| controller through OpenROAD: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 6.889 ns, 0.106 ns, 0 | slow and fast Liberty | layout of the standard cells |
 | temperature error after two-point trim | 3.0 degC | not built | | model |
 | model against transistors | 2 LSB | not built | | model |
 
-Beside the rows, the loop bench keeps 295 mV across the amplifier's input pair at slow_cold with 66 to 70 dB of loop
-gain, and the front end draws 22.1 uA at tt. The low-noise stretch goal of 80 uVrms is missed at tt (93 uVrms),
-slow_hot (108 uVrms) and fast_cold (82 uVrms). In the sensor run VCM sat 4.2 mV below 0.6 V at the sampling
-instants and moved 1.3 mV up to the last decision, VIN was within 0.43 LSB of the front-end node at each sampling
-instant, and VALID stayed low over both pairs, which fall in the warm-up. In the CI run of the same bench at slow_hot the code error was 4 LSB (D_PTAT 652 against
-656), and ngspice stopped the slow_cold and fast_cold runs. Everything not yet met or not yet built is listed in `signoff/pending`.
+Beside the rows, the loop bench keeps 294 mV across the amplifier's input pair at slow_cold with 67 to 68 dB of loop
+gain, and the front end draws 39.3 uA at tt. The low-noise stretch goal of 80 uVrms is missed at tt (88.5 uVrms),
+slow_hot (102.9 uVrms) and fast_cold (81.7 uVrms). In the sensor run at tt VCM sat 3.7 mV below its ideal value at
+the sampling instants, VIN was within 0.07 LSB of the front-end node at each sampling instant, and VALID stayed low
+over both pairs, which fall in the warm-up. `make crossings` found both codes 8 to 10 LSB low at ff, 1.08 V and
+125 degC with fast passives (see the document Crossings of the ranges). Everything not yet met or not yet built is
+listed in `signoff/pending`.
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys, Icarus Verilog and `signoff`, the sign-off
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with d_cosim and Icarus Verilog's libvvp, Yosys,
+Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with its Python module, and `signoff`, the sign-off
 tool that judges every row. Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the list of open items, `signoff/pending`.
 
 ```
-make run      # the whole sensor at typical: both codes, mu and the sampled voltages
+make run      # the whole sensor at typical: both codes, mu, power and the sampled voltages
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, builds the netlists from source, runs `make check` and
-prints the open items and the time of each bench.
+`.ci/run` installs the Python packages into `build/venv`, builds the netlists and the comparator's layout from source,
+runs `make check`, and prints the open items, the time of each bench and that of the fault batch. `make crossings`
+runs each block's shortest bench, the sampling bench and the whole sensor where process, passives, supply and
+temperature cross, outside CI.
 
-The whole-sensor bench is slow. It simulates two pairs (6.65 us) with the controller's 2342 transistors and a time
-step held to 0.2 ns, because ngspice stops with "timestep too small" at larger steps, and it took 34
-minutes of one core at tt. That is three times the 10 minutes it should take. `signoff run` runs its four corners
-side by side, so CI takes about 40 minutes on a machine with eight cores.
+In the whole-sensor bench the controller runs as its gate-level netlist in Icarus through ngspice's d_cosim, with its
+port cells on transistors, and at tt its transistor netlist replays the first pair alone for its power and for a
+cycle-by-cycle comparison with the logic. The bench takes 7.0 to 7.7 minutes of one core a corner, and 12.2 at tt
+with the replay, which is over its budget of 10 and is listed in the open items.
 
 ## Layout of the project
 

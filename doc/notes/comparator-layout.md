@@ -82,16 +82,18 @@ its former wire estimates. Delays are for 1 mV (fast) and 10 uV (low-noise), and
 | tt, schematic | 0.647 | 15.5 | 0.112 | 14.9 | 93.1 | 1.091 |
 | tt, extracted | 1.358 | 32.4 | 0.220 | 16.7 | 88.5 | 1.183 |
 | slow_cold, extracted | 2.420 | 33.9 | 0.168 | 25.8 | 66.0 | 1.023 |
-| fast_cold, extracted | 0.880 | 31.5 | 0.264 | none | none | 1.313 |
+| fast_cold, extracted | 0.880 | 31.5 | 0.264 | 10.3 | 81.7 | 1.313 |
 
 The fast decision takes about twice as long once drawn, because the wiring on P, Q, XP and XQ is several times the
 few fF that the schematic estimated. It still meets 3.0 ns at slow_hot with 0.8 ns to spare. The low-noise figures
 move little, since the 340 fF mode capacitors dominate there.
 
-At fast_cold the low-noise bench prints no delay or noise, because its sampled input came out at -11.1 uV against
--10 uV. At every corner the extracted comparator shifts the held inputs by about -1 uV when LN rises: LN and LNB
-couple to INP and INN by a few aF, and not quite equally (INP 3.8 aF to LNB, INN 2.3 aF). The shift is 0.001 LSB in
-the converter, but the bench refuses a run whose input is more than 10% off.
+At every corner the extracted comparator shifts the held inputs by about -1 uV when LN rises: LN and LNB couple to
+INP and INN by a few aF, and not quite equally (INP 3.8 aF to LNB, INN 2.3 aF). The shift is 0.001 LSB in the
+converter. At fast_cold it first left the low-noise bench with no delay or noise, because its sampled input came
+out at -11.1 uV against -10 uV and the bench refuses a run whose input is more than 10% off. The bench now runs
+twice and corrects the plate steps of the second run by the inputs that the first one held, and the fast_cold row
+above comes from the `signoff run` of `signoff/saftemp.toml` on 2026-12-25.
 
 Replacing the benches' device probes by copies of the pair and the latch NMOS left every schematic figure the same
 (Qint 23.68 fC, window 0.368 ns and delay 1.2225 ns at slow_hot, with the former estimates), except the fast energy,
