@@ -94,9 +94,11 @@ Findings
 At fast_hot_low both codes come out 8 to 10 LSB low. The sampling bench shows the same sign in both channel orders
 (VPTAT -3.33 LSB, VBE -2.40 LSB), while VIN is only 1.0 and 0.17 LSB below the unloaded source at the sampling
 instant, so most of the error appears after the top plate has opened, as the held charge is read 240 ns later. An
-array without the preset switch gives the same figure (3.34 LSB), so the preset switch is not its cause. Leakage
-of the top plate at ff and 125 degC is the likely mechanism, and it has not been confirmed yet. The item is in the
-open items as ``crossing-fast-hot-low``.
+array without the preset switch gives the same figure (3.34 LSB), so the preset switch is not its cause. In the
+sensor run VCM drifts 17.8 mV down from the sampling instant to the last decision, against 5.4 and 7.0 mV at the
+other two crossings and 4.1 to 7.5 mV at the sign-off corners. Leakage at ff and 125 degC through the switches of
+the VCM dividers and the top plate, which are all off while the array holds its charge, is the likely mechanism,
+and it has not been confirmed yet. The item is in the open items as ``crossing-fast-hot-low``.
 
 At slow_mos_fast_passives the sampling row is missed by 0.29 LSB, while the whole sensor converts within 1 LSB.
 This is the slow-tracking failure of the sign-off corners slow_cold and slow_hot, which is described in the design
