@@ -104,7 +104,6 @@ def running_core(nodes, temperature):
         raise BenchError(f"the front end settled with {1e3 * drop:.1f} mV across R1, not the running core")
 
 
-
 def initial_conditions(nodes, prefix):
     """.ic lines that start the front end under the instance path prefix (x1. and so on) at its operating point."""
     return ".ic " + " ".join(f"v({prefix}{node})={value:.6g}" for node, value in nodes.items()) + "\n"

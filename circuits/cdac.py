@@ -67,7 +67,7 @@ def slice_lines(bit):
     lines += [
         f"Xtrack_bar_{name} track_gate_bar_{name} track_on_{name} VDD VSS sg13g2_inv_{drive(p_track)}",
         f"Xtrack_buf_{name} track_{name} track_gate_bar_{name} VDD VSS sg13g2_inv_{drive(n_track)}",
-        f"Xgnd_buf_{name} gnd_{name} gnd_on_{name} VDD VSS sg13g2_buf_{max(drive(ground), 1)}",
+        f"Xgnd_buf_{name} gnd_{name} gnd_on_{name} VDD VSS sg13g2_buf_{drive(ground)}",
     ]
     if bit is not None:
         lines += [
