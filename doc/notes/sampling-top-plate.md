@@ -19,6 +19,9 @@ charge that the array holds is read as an input from TOP - VCM at the channel's 
 taken from the 16-code step, and compared with the source just before its channel is selected. The row takes the
 larger error of the two channel orders and must stay below 0.25 LSB at slow_cold and slow_hot.
 
+With the real front end in the deck, the operating point at fast_cold first failed in the core's Q1 with a
+timestep too small at the initial point. A nodeset of TOP and VCM at half the reference fixed it.
+
 ## Cause
 
 The preset from 804 to 409 at slow_cold pulls TOP 0.4 V below VCM, and only the top switch brings it back. A DC sweep
