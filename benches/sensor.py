@@ -29,11 +29,8 @@ def replay(logic, includes, folder, supply):
     return count, charge
 
 
-def main():
-    folder = Path(setting("DIR"))
-    supply, reference, temperature = number("VDD"), number("VREF"), number("TEMP")
-    includes = [setting("HEADER"), setting("NETLIST")]
-
+def logic_run(folder, includes, temperature):
+    """Two pairs from reset with the controller as logic, started at the front end's operating point."""
     start = operating_point(includes, folder, temperature)
     (folder / "start.spice").write_text(".ic v(xanalog.top)=0.6 v(xanalog.vcm)=0.6\n"
                                         + initial_conditions(start, "xanalog."))
@@ -45,7 +42,15 @@ def main():
 
     title, body = split(ROOT / "benches/sensor.sp")
     simulate(deck(title, body, [*includes, TOP, LOGIC_WRAPPER, folder / "start.spice"], folder, "sensor"), folder)
-    logic = measure.load(folder / "sensor.txt")
+    return measure.load(folder / "sensor.txt")
+
+
+def main():
+    folder = Path(setting("DIR"))
+    supply, reference, temperature = number("VDD"), number("VREF"), number("TEMP")
+    includes = [setting("HEADER"), setting("NETLIST")]
+
+    logic = logic_run(folder, includes, temperature)
     result = measure.figures(logic, supply, reference)
 
     if setting("CORNER") == "tt":

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Model bench: block figures at the corner or mismatch sample, the temperature error, and the model against a pair."""
+
+import csv
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import saftemp_model as model  # noqa: E402
+import sensor  # noqa: E402
+import sensor_measure as measure  # noqa: E402
+from frontend_start import BenchError, deck, number, running_core, setting, simulate, split  # noqa: E402
+
+FIGURE = re.compile(r"(?m)^(\w+) = (\S*)\s*$")
+# the front end's sweep walks out from 27 degC: cold holds 27 down to -40, hot 27 up to 125
+SWEEP_FILES = ("frontend_cold_{index}", "frontend_hot_{index}")
+
+
+def figures(text, names, deck_name):
+    """The named figures that a deck printed, each exactly once and a finite number."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in names:
+            if name in found:
+                raise BenchError(f"{deck_name} printed {name} twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise BenchError(f"{deck_name} printed {name} = {value!r}, not a number") from None
+            if not math.isfinite(found[name]):
+                raise BenchError(f"{deck_name} printed {name} = {value}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck_name} printed no {', '.join(missing)}")
+    return found
+
+
+def run_deck(path, includes, folder, name):
+    title, body = split(path)
+    return simulate(deck(title, body, includes, folder, name), folder)
+
+
+def sweep_columns(path):
+    """Temperature, VPTAT, VBE and the drop across R1 from one wrdata file of the front-end sweep."""
+    if not path.is_file():
+        raise BenchError(f"the front-end sweep wrote no {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["temp-sweep", "v(vptat)", "v(vbe)", "vr1_drop"]:
+        raise BenchError(f"{path.name} does not start with the sweep's header")
+    try:
+        data = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds no complete sweep")
+    return data
+
+
+def frontend_sweep(includes, folder):
+    """VPTAT and VBE from -40 to 125 degC in 1 degC steps at the three supplies."""
+    run_deck(ROOT / "model/frontend.sp", includes, folder, "frontend_sweep")
+    vptat, vbe = {}, {}
+    temperatures = None
+    for index, supply in enumerate(model.SUPPLIES):
+        data = np.vstack([sweep_columns(folder / name.format(index=index)) for name in SWEEP_FILES])
+        data = data[np.unique(data[:, 0], return_index=True)[1]]
+        for row in data:
+            running_core({"vr1": row[3], "xcore.vq2": 0.0}, row[0])
+        if temperatures is None:
+            temperatures = data[:, 0]
+        elif not np.array_equal(temperatures, data[:, 0]):
+            raise BenchError(f"the sweep at {supply} V has other temperatures")
+        vptat[supply], vbe[supply] = data[:, 1], data[:, 2]
+    if temperatures[0] > model.TRIM_COLD or temperatures[-1] < model.TRIM_HOT or np.max(np.diff(temperatures)) > 15:
+        raise BenchError("the front-end sweep does not cover -40 to 125 degC in steps of 15 degC or less")
+    return model.FrontEnd(temperatures, vptat, vbe)
+
+
+def array_weights(includes, folder):
+    text = run_deck(ROOT / "model/dac_weights.sp", includes, folder, "dac_weights")
+    names = [f"weight_{bit}" for bit in range(10)] + ["attenuation"]
+    found = figures(text, names, "dac_weights")
+    weights = np.array([found[f"weight_{bit}"] for bit in range(10)])
+    return model.Array(weights=weights, attenuation=found["attenuation"])
+
+
+def comparator_figures(includes, folder, with_noise):
+    """Thresholds by the counted bisection of each mode and, at a corner, each mode's noise estimate."""
+    text = run_deck(ROOT / "benches/comparator_offset.sp", includes, folder, "comparator_offset")
+    thresholds = figures(text, ["fast_threshold_mv", "ln_threshold_mv"], "comparator_offset")
+    comparator = model.Comparator(fast_threshold=thresholds["fast_threshold_mv"] * 1e-3,
+                                  low_noise_threshold=thresholds["ln_threshold_mv"] * 1e-3)
+    if with_noise:
+        for mode, bench in (("fast", "comparator_fast"), ("low_noise", "comparator_ln")):
+            text = run_deck(ROOT / f"benches/{bench}.sp", includes, folder, bench)
+            setattr(comparator, f"{mode}_noise", figures(text, ["noise_uvrms"], bench)["noise_uvrms"] * 1e-6)
+    return comparator
+
+
+def write_curves(path, corner, reading):
+    """Codes and error every 1 degC at each supply, for the datasheet's plots."""
+    stride = int(round(1.0 / model.READING_STEP))
+    with open(path, "w", newline="") as output:
+        writer = csv.writer(output)
+        writer.writerow(["corner", "supply_v", "temp_c", "d_ptat", "d_vbe", "error_degc"])
+        for supply in reading.supplies:
+            for index in range(0, len(reading.temperatures), stride):
+                writer.writerow([corner, supply, f"{reading.temperatures[index]:.1f}",
+                                 int(reading.ptat_codes[supply][index]), int(reading.vbe_codes[supply][index]),
+                                 f"{reading.errors[supply][index]:.4f}"])
+
+
+def write_inputs(path, corner, seed, frontend, converter):
+    """The block figures that the model ran on, for the error budget."""
+    comparator = converter.comparator
+    inputs = {
+        "corner": corner, "seed": seed, "reference": converter.reference,
+        "temperatures": frontend.temperatures.tolist(),
+        "vptat": {str(supply): values.tolist() for supply, values in frontend.vptat.items()},
+        "vbe": {str(supply): values.tolist() for supply, values in frontend.vbe.items()},
+        "weights": converter.array.weights.tolist(), "attenuation": converter.array.attenuation,
+        "fast_threshold": comparator.fast_threshold, "low_noise_threshold": comparator.low_noise_threshold,
+        "fast_noise": comparator.fast_noise, "low_noise_noise": comparator.low_noise_noise,
+    }
+    path.write_text(json.dumps(inputs, indent=1))
+
+
+def agreement(converter, frontend, folder, includes, supply, reference, temperature):
+    """Largest code difference between the model and the transistors over the pair that the sensor bench reads."""
+    pair_folder = folder / "pair"
+    pair_folder.mkdir(exist_ok=True)
+    waves = sensor.logic_run(pair_folder, includes, temperature)
+    seen = measure.figures(waves, supply, reference)
+    # Devices are silent in a transient, so the model's codes for this comparison are noise-free.
+    quiet = model.Converter(converter.array, model.Comparator(converter.comparator.fast_threshold,
+                                                              converter.comparator.low_noise_threshold),
+                            converter.reference)
+    vptat, vbe = frontend.at(supply, temperature)
+    ptat_code, vbe_code = int(quiet.convert(vptat)), int(quiet.convert(vbe))
+    return {"code_agreement_lsb": max(abs(ptat_code - seen["d_ptat"]), abs(vbe_code - seen["d_vbe"])),
+            "model_d_ptat": ptat_code, "model_d_vbe": vbe_code,
+            "pair_d_ptat": seen["d_ptat"], "pair_d_vbe": seen["d_vbe"]}
+
+
+def main():
+    folder = Path(setting("DIR"))
+    supply, reference, temperature = number("VDD"), number("VREF"), number("TEMP")
+    corner = setting("CORNER")
+    includes = [setting("HEADER"), setting("NETLIST")]
+    # A mismatch sample carries a seed, and skips the noise estimates and the whole-sensor pair.
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    sample = seed != ""
+    if supply not in model.SUPPLIES:
+        raise BenchError(f"the corner's supply {supply} V is not one of the swept {model.SUPPLIES}")
+
+    frontend = frontend_sweep(includes, folder)
+    array = array_weights(includes, folder)
+    comparator = comparator_figures(includes, folder, with_noise=not sample)
+    converter = model.Converter(array, comparator, reference)
+
+    reading = model.temperature_error(converter, frontend, seed=int(seed) if sample else 0)
+    write_curves(folder / "model_curves.csv", corner, reading)
+    write_inputs(folder / "model_inputs.json", corner, seed, frontend, converter)
+    result = {"temp_error_degc": reading.worst_degc,
+              "fast_threshold_mv": comparator.fast_threshold * 1e3,
+              "ln_threshold_mv": comparator.low_noise_threshold * 1e3,
+              "fast_noise_uvrms": comparator.fast_noise * 1e6,
+              "ln_noise_uvrms": comparator.low_noise_noise * 1e6,
+              "attenuation": array.attenuation,
+              "msb_weight_error_lsb": array.weights[9] - 512}
+    if not sample:
+        result |= agreement(converter, frontend, folder, includes, supply, reference, temperature)
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

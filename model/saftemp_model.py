@@ -1,0 +1,146 @@
+"""saftemp's conversions and temperature reading, from the block figures of one corner or mismatch sample."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+CODES = 1024
+# bits 9 to 6 of the fast search, each decision moving the trial by the next step
+FAST_STEPS = (256, 128, 64, 32)
+# the low-noise walk over its 64-code window; the last decision keeps the trial or takes one off
+LOW_NOISE_STEPS = (16, 8, 4, 2, 1)
+
+TRIM_COLD, TRIM_HOT = -40.0, 125.0
+TRIM_SUPPLY = 1.2
+TRIM_PAIRS = 16
+SUPPLIES = (1.08, 1.2, 1.32)
+# the readings are taken every 0.1 degC, finer than one code (about 0.4 degC)
+READING_STEP = 0.1
+
+
+@dataclass
+class Array:
+    """Bit weights in LSB (the sampled capacitance is 1024) and the attenuation from the plates to TOP."""
+    weights: np.ndarray
+    attenuation: float
+
+    @classmethod
+    def ideal(cls):
+        return cls(weights=2.0 ** np.arange(10), attenuation=1.0)
+
+    def level(self, codes, reference):
+        """Input voltage at which each trial code balances the sampled charge."""
+        codes = np.asarray(codes)
+        bits = (codes[..., None] >> np.arange(10)) & 1
+        return reference * (bits @ self.weights) / CODES
+
+
+@dataclass
+class Comparator:
+    """Input thresholds and input-referred noise of each mode, in volts at the comparator's inputs."""
+    fast_threshold: float = 0.0
+    low_noise_threshold: float = 0.0
+    fast_noise: float = 0.0
+    low_noise_noise: float = 0.0
+
+
+@dataclass
+class Converter:
+    array: Array
+    comparator: Comparator
+    reference: float = 1.0
+
+    def decide(self, vin, trials, threshold, noise, rng):
+        """1 where the trial lies above the input: TOP - VCM = a (V_trial - VIN) crosses the threshold."""
+        difference = self.array.attenuation * (self.array.level(trials, self.reference) - vin)
+        if noise > 0 and rng is not None:
+            difference = difference + noise * rng.standard_normal(np.shape(difference))
+        return (difference > threshold).astype(int)
+
+    def convert(self, vin, rng=None):
+        """The controller's search: five fast decisions find a 32-code segment, six low-noise ones the code."""
+        vin = np.asarray(vin, dtype=float)
+        comparator = self.comparator
+        trial = np.full(vin.shape, 512)
+
+        for step in FAST_STEPS:
+            above = self.decide(vin, trial, comparator.fast_threshold, comparator.fast_noise, rng)
+            trial = np.where(above == 1, trial - step, trial + step)
+
+        # The fifth fast decision picks the segment, and the window starts 16 codes below it.
+        above = self.decide(vin, trial, comparator.fast_threshold, comparator.fast_noise, rng)
+        segment = (trial >> 6) * 2 + (1 - above)
+        trial = np.clip(segment * 32 + 16, 32, 992)
+
+        for step in LOW_NOISE_STEPS:
+            above = self.decide(vin, trial, comparator.low_noise_threshold, comparator.low_noise_noise, rng)
+            trial = np.where(above == 1, trial - step, trial + step)
+        above = self.decide(vin, trial, comparator.low_noise_threshold, comparator.low_noise_noise, rng)
+        return trial - above
+
+
+@dataclass
+class FrontEnd:
+    """VPTAT and VBE against temperature at each of the three supplies."""
+    temperatures: np.ndarray
+    vptat: dict
+    vbe: dict
+
+    def __post_init__(self):
+        self._vptat = {supply: CubicSpline(self.temperatures, values) for supply, values in self.vptat.items()}
+        self._vbe = {supply: CubicSpline(self.temperatures, values) for supply, values in self.vbe.items()}
+
+    @property
+    def supplies(self):
+        return sorted(self.vptat)
+
+    def at(self, supply, temperature):
+        return self._vptat[supply](temperature), self._vbe[supply](temperature)
+
+
+def ratio(ptat_codes, vbe_codes):
+    """mu = D_PTAT / (D_PTAT + D_VBE)"""
+    ptat_codes = np.asarray(ptat_codes, dtype=float)
+    return ptat_codes / (ptat_codes + np.asarray(vbe_codes, dtype=float))
+
+
+def pair(converter, frontend, supply, temperature, rng):
+    vptat, vbe = frontend.at(supply, temperature)
+    return converter.convert(vptat, rng), converter.convert(vbe, rng)
+
+
+@dataclass
+class Reading:
+    worst_degc: float
+    temperatures: np.ndarray
+    supplies: list
+    ptat_codes: dict
+    vbe_codes: dict
+    errors: dict
+
+
+def trim_point(converter, frontend, temperature, rng):
+    """mu at a trim temperature, averaged over 16 pairs at the trim supply"""
+    temperatures = np.full(TRIM_PAIRS, temperature)
+    ptat, vbe = pair(converter, frontend, TRIM_SUPPLY, temperatures, rng)
+    return float(np.mean(ratio(ptat, vbe)))
+
+
+def temperature_error(converter, frontend, seed=0):
+    """Largest error after the two-point trim over -40 to 125 degC at every supply, each reading one pair."""
+    rng = np.random.default_rng(seed)
+    cold = trim_point(converter, frontend, TRIM_COLD, rng)
+    hot = trim_point(converter, frontend, TRIM_HOT, rng)
+    if hot <= cold:
+        raise ValueError(f"mu does not rise with temperature ({cold:.5f} at -40 degC, {hot:.5f} at 125 degC)")
+
+    count = int(round((TRIM_HOT - TRIM_COLD) / READING_STEP)) + 1
+    temperatures = np.linspace(TRIM_COLD, TRIM_HOT, count)
+    ptat_codes, vbe_codes, errors = {}, {}, {}
+    for supply in frontend.supplies:
+        ptat, vbe = pair(converter, frontend, supply, temperatures, rng)
+        reading = TRIM_COLD + (ratio(ptat, vbe) - cold) * (TRIM_HOT - TRIM_COLD) / (hot - cold)
+        ptat_codes[supply], vbe_codes[supply], errors[supply] = ptat, vbe, reading - temperatures
+    worst = max(float(np.max(np.abs(error))) for error in errors.values())
+    return Reading(worst, temperatures, frontend.supplies, ptat_codes, vbe_codes, errors)

@@ -1,0 +1,171 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+import saftemp_model as model  # noqa: E402
+from frontend_start import BenchError  # noqa: E402
+
+LSB = 1.0 / 1024
+
+
+def ideal_frontend(supply_term=0.0):
+    """VPTAT proportional to absolute temperature and a straight VBE, near the kit's figures at 27 degC."""
+    temperatures = np.arange(-40.0, 126.0, 5.0)
+    vptat = {supply: 0.5164 * (temperatures + 273.15) / 300.15 + supply_term * (supply - 1.2)
+             for supply in model.SUPPLIES}
+    vbe = {supply: 0.7040 - 1.8e-3 * (temperatures - 27) for supply in model.SUPPLIES}
+    return model.FrontEnd(temperatures, vptat, vbe)
+
+
+def ideal_converter(**comparator):
+    return model.Converter(model.Array.ideal(), model.Comparator(**comparator))
+
+
+class Uniform:
+    """Stands in for the generator: each draw lies evenly between -1 and 1, so noise = 8 LSB injects up to 8 LSB."""
+
+    def __init__(self, seed):
+        self.generator = np.random.default_rng(seed)
+
+    def standard_normal(self, shape):
+        return self.generator.uniform(-1.0, 1.0, shape)
+
+
+# conversions
+
+def test_ideal_search_gives_the_floor_code():
+    vin = np.arange(0.0, 1.0, 0.05 * LSB)
+    codes = ideal_converter().convert(vin)
+    assert np.array_equal(codes, np.floor(vin / LSB + 1e-9).astype(int))
+
+
+def test_threshold_moves_codes_the_right_way():
+    # off the code edges by 0.02 LSB, where a tie would round either way
+    vin = np.arange(0.1, 0.9, 0.05 * LSB) + 0.02 * LSB
+    ideal = ideal_converter().convert(vin)
+    raised = ideal_converter(fast_threshold=3 * LSB, low_noise_threshold=3 * LSB).convert(vin)
+    lowered = ideal_converter(fast_threshold=-3 * LSB, low_noise_threshold=-3 * LSB).convert(vin)
+    assert np.array_equal(raised, np.floor(vin / LSB + 3 + 1e-9).astype(int))
+    assert np.array_equal(lowered, np.floor(vin / LSB - 3 + 1e-9).astype(int))
+    assert np.all(raised >= ideal) and np.all(lowered <= ideal)
+
+
+def test_fast_errors_up_to_8_lsb_are_repaired():
+    # 0.05 LSB steps over three segment boundaries (codes 96, 128 and 512) and both ends of the range
+    spans = [(80, 150), (490, 530), (0, 40), (984, 1023)]
+    vin = np.concatenate([np.arange(low, high, 0.05) * LSB for low, high in spans])
+    ideal = np.floor(vin / LSB + 1e-9).astype(int)
+    worst = 0
+    for offset in (-8, -4, 4, 8):
+        codes = ideal_converter(fast_threshold=offset * LSB).convert(vin)
+        worst = max(worst, int(np.max(np.abs(codes - ideal))))
+    for seed in range(4):
+        codes = ideal_converter(fast_noise=8 * LSB).convert(vin, rng=Uniform(seed))
+        worst = max(worst, int(np.max(np.abs(codes - ideal))))
+    assert worst <= 1
+
+
+def test_fast_error_beyond_the_window_shows():
+    vin = np.arange(80, 150, 0.05) * LSB
+    codes = ideal_converter(fast_threshold=24 * LSB).convert(vin)
+    assert np.max(np.abs(codes - np.floor(vin / LSB + 1e-9))) >= 4
+
+
+def test_measured_weights_set_the_levels():
+    weights = 2.0 ** np.arange(10)
+    weights[9] += 0.5
+    array = model.Array(weights=weights, attenuation=0.97)
+    assert array.level(512, 1.0) == pytest.approx(512.5 / 1024)
+    assert array.level(511, 1.0) == pytest.approx(511 / 1024)
+    assert array.level(1023, 1.0) == pytest.approx(1023.5 / 1024)
+
+
+# temperature error
+
+def test_quantisation_alone_stays_within_budget():
+    reading = model.temperature_error(ideal_converter(), ideal_frontend())
+    # half an LSB on each code at the reading and at both trim points
+    assert 0.3 < reading.worst_degc <= 0.66
+
+
+def test_planted_supply_term_moves_the_figure():
+    clean = model.temperature_error(ideal_converter(), ideal_frontend()).worst_degc
+    # 20 mV/V on VPTAT is 2.4 mV, about 2.5 LSB, at either end of the supply range
+    planted = model.temperature_error(ideal_converter(), ideal_frontend(supply_term=20e-3)).worst_degc
+    assert planted > clean + 0.5
+
+
+def test_worst_is_taken_over_every_supply():
+    frontend = ideal_frontend()
+    low_only = dict(frontend.vptat)
+    low_only[1.08] = low_only[1.08] + 3e-3
+    reading = model.temperature_error(ideal_converter(), model.FrontEnd(frontend.temperatures, low_only,
+                                                                         frontend.vbe))
+    assert np.max(np.abs(reading.errors[1.08])) == pytest.approx(reading.worst_degc)
+    assert reading.worst_degc > 1.0
+
+
+def test_a_falling_ratio_fails():
+    frontend = ideal_frontend()
+    swapped = model.FrontEnd(frontend.temperatures, frontend.vbe, frontend.vptat)
+    with pytest.raises(ValueError):
+        model.temperature_error(ideal_converter(), swapped)
+
+
+# simulator output
+
+def test_figures_read_each_name_once():
+    text = "attenuation = 0.97\nweight_0 = 1.0001\nother = 3\n"
+    assert bench.figures(text, ["attenuation", "weight_0"], "deck") == {"attenuation": 0.97, "weight_0": 1.0001}
+
+
+@pytest.mark.parametrize("text", [
+    "attenuation = 0.97\n",
+    "attenuation = 0.97\nweight_0 = \n",
+    "attenuation = 0.97\nweight_0 = abc\n",
+    "attenuation = 0.97\nweight_0 = nan\n",
+    "attenuation = 0.97\nweight_0 = 1\nweight_0 = 1\n",
+    "",
+])
+def test_missing_or_garbled_figures_fail(text):
+    with pytest.raises(BenchError):
+        bench.figures(text, ["attenuation", "weight_0"], "deck")
+
+
+SWEEP = (" temp-sweep        v(vptat)          v(vbe)            vr1_drop\n"
+         " 2.7000000000e+01  5.1641233171e-01  7.0402812166e-01  5.5151529422e-02\n"
+         " 2.6000000000e+01  5.1463817537e-01  7.0521102192e-01  5.4959271027e-02\n")
+
+
+def test_sweep_columns_read_a_wrdata_file(tmp_path):
+    path = tmp_path / "frontend_cold_1"
+    path.write_text(SWEEP)
+    data = bench.sweep_columns(path)
+    assert data.shape == (2, 4)
+    assert data[1, 0] == 26.0 and data[0, 1] == pytest.approx(0.51641233171)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SWEEP.replace("v(vbe)", "v(vq1)"),
+    SWEEP.replace("5.1463817537e-01", "5.14638x7537e-01"),
+    SWEEP.replace("5.1463817537e-01", "nan"),
+    SWEEP.rsplit(" ", 2)[0] + "\n",
+    SWEEP.split("\n")[0] + "\n",
+])
+def test_garbled_sweep_fails(tmp_path, text):
+    path = tmp_path / "frontend_cold_1"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        bench.sweep_columns(path)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench.sweep_columns(tmp_path / "frontend_cold_1")
