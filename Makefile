@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout picture lvs-klayout run check test signoff crossings clean
+.PHONY: all netlists layout picture lvs-klayout run check test signoff crossings plots datasheet clean
 
 all: netlists
 
@@ -56,6 +56,29 @@ crossings: netlists
 	mkdir -p build
 	signoff sim flow/crossings.toml supply loop startup comparator_fast comparator_ln sampling sensor --corner $(CROSSINGS) -j 3 \
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# The comparator's decision time on its extracted layout at tt, outside CI. MODEL=CSV adds the model's plots.
+PLOT_RUN = make plots on $(shell date +%F), commit $(shell git describe --always --dirty)
+SWEEP_LOG := build/signoff/plots.sim.comparator_sweep/spec/comparator_sweep/tt/run.log
+plots: netlists layout
+	mkdir -p build
+	signoff sim flow/plots.toml comparator_sweep --corner tt -j 1 > build/plots.log 2>&1; status=$$?; \
+		cat build/plots.log; exit $$status
+	$(PYTHON) doc/plots.py comparator $(SWEEP_LOG) -o doc/comparator_delay.png --run "$(PLOT_RUN)"
+ifdef MODEL
+	$(PYTHON) doc/plots.py model $(MODEL) --error doc/temperature_error.png --codes doc/codes.png \
+		--run "$(PLOT_RUN), from $(MODEL)"
+endif
+
+# Row tables of the datasheet, from the reports of the last signoff run of each configuration. RUN names the run
+# of saftemp.toml, and COMPARATOR_RUN that of comparator.toml where it differs.
+COMPARATOR_RUN ?= $(RUN)
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: set RUN to the run that made build/signoff" >&2; exit 1; }
+	$(PYTHON) doc/datasheet_table.py signoff/saftemp.toml build/signoff/saftemp --run "$(RUN)" \
+		-o doc/datasheet_saftemp_rows.rst
+	$(PYTHON) doc/datasheet_table.py signoff/comparator.toml build/signoff/comparator --run "$(COMPARATOR_RUN)" \
+		-o doc/datasheet_comparator_rows.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,7 @@
+* The cells of bench gain
+* amp
+.subckt amp IN OUT VDD VSS
+.ends
+* latch, extracted by Magic
+.subckt latch D Q VDD VSS
+.ends
