@@ -58,6 +58,7 @@ crossings: netlists
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # The comparator's decision time on its extracted layout at tt, outside CI. MODEL=CSV adds the model's plots.
+# matplotlib is in build/venv only, so run it with that venv on the PATH or with PYTHON=build/venv/bin/python.
 PLOT_RUN = make plots on $(shell date +%F), commit $(shell git describe --always --dirty)
 SWEEP_LOG := build/signoff/plots.sim.comparator_sweep/spec/comparator_sweep/tt/run.log
 plots: netlists layout

@@ -93,7 +93,8 @@ def test_missing_values_fail(tmp_path):
 @pytest.mark.parametrize("path, old, new", [
     ("report.json", '"verdict": "OPEN",', '"verdict": "OPEN"'),
     ("report.json", '"name": "gain", "status": "pass"', '"name": "gain", "state": "pass"'),
-    ("report.json", '{"name": "delay", "status": "pass", "text": "2.75 ns (at most 3) at slow; 2 values from 1.5 to 2.75"},', ""),
+    ("report.json", '{"name": "delay", "status": "pass", "text": "2.75 ns (at most 3) at slow; 2 values from 1.5 to '
+                    '2.75"},', ""),
     ("report.json", "stretch row delay_stretch", "stretch goal delay_stretch"),
     ("report.json", '"name": "sensor"', '"name": "other"'),
     ("spec/values.csv", "row,where,value,unit,netlist", "row,value,where,unit,netlist"),

@@ -25,7 +25,8 @@ the integration nodes.
 The figures below come from one `signoff run` of `signoff/saftemp.toml` on 2026-12-25 (SIGNOFF OPEN, with the
 sampling row and the model's rows open). They are ngspice simulations with the kit's corner models and estimated
 wire loads: the comparator is its extracted layout, and every other block is its schematic. Each row is the worst
-over the corners tt, slow_hot, slow_cold and fast_cold unless a corner is named.
+over the corners tt, slow_hot, slow_cold and fast_cold unless a corner is named. The
+[datasheet](doc/datasheet.rst) lists every row of the sign-off configurations with its corner, netlist and run.
 
 | row | limit | result | where | source |
 |---|---|---|---|---|
@@ -69,7 +70,8 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 `.ci/run` installs the Python packages into `build/venv`, builds the netlists and the comparator's layout from source,
 runs `make check`, and prints the open items, the time of each bench and that of the fault batch. `make crossings`
 runs each block's shortest bench, the sampling bench and the whole sensor where process, passives, supply and
-temperature cross, outside CI.
+temperature cross, outside CI. `make plots` draws the datasheet's plot of the comparator's decision time from a
+sweep of its own, also outside CI.
 
 In the whole-sensor bench the controller runs as its gate-level netlist in Icarus through ngspice's d_cosim, with its
 port cells on transistors, and at tt its transistor netlist replays the first pair alone for its power and for a
