@@ -208,7 +208,7 @@ Drawn comparator
 
 .. include:: datasheet_comparator_rows.rst
 
-The low-noise noise misses its stretch goal of 80 uVrms at tt (88.5 uVrms), slow_hot and fast_cold (81.7 uVrms).
+The low-noise mode misses its noise stretch goal of 80 uVrms at tt (88.5 uVrms), slow_hot and fast_cold (81.7 uVrms).
 Outside these runs, ``make crossings`` found both codes 8 to 10 LSB low at ff, 1.08 V and 125 degC with fast
 passives, which is an open item (see the document Crossings of the ranges, section Findings).
 
