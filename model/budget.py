@@ -24,31 +24,19 @@ def load(path):
     return data, frontend, model.Converter(array, comparator, data["reference"])
 
 
-def continuous_error(frontend, supplies, offset=0.0):
-    """Error after trim with codes taken as exact fractions of VREF, offset (V) added to both inputs."""
-    temperatures = np.linspace(model.TRIM_COLD, model.TRIM_HOT, 1651)
+def continuous_readings(frontend, supply, temperatures, offset=0.0):
+    """Readings after trim with codes taken as exact fractions of VREF, offset (V) added to both inputs."""
 
-    def mu(supply, temperature):
-        vptat, vbe = frontend.at(supply, temperature)
+    def mu(at_supply, temperature):
+        vptat, vbe = frontend.at(at_supply, temperature)
         return (vptat + offset) / (vptat + vbe + 2 * offset)
 
     cold, hot = mu(model.TRIM_SUPPLY, model.TRIM_COLD), mu(model.TRIM_SUPPLY, model.TRIM_HOT)
-    worst = 0.0
-    for supply in supplies:
-        reading = model.TRIM_COLD + (mu(supply, temperatures) - cold) * (model.TRIM_HOT - model.TRIM_COLD) / (hot - cold)
-        worst = max(worst, float(np.max(np.abs(reading - temperatures))))
-    return worst
+    return model.TRIM_COLD + (mu(supply, temperatures) - cold) * (model.TRIM_HOT - model.TRIM_COLD) / (hot - cold)
 
 
-def straight(frontend):
-    """The front end at 1.2 V reduced to straight lines through its ends, at every supply."""
-    t = frontend.temperatures
-    lines = {}
-    for name in ("vptat", "vbe"):
-        values = getattr(frontend, name)[model.TRIM_SUPPLY]
-        line = values[0] + (values[-1] - values[0]) * (t - t[0]) / (t[-1] - t[0])
-        lines[name] = {supply: line for supply in frontend.supplies}
-    return model.FrontEnd(t, lines["vptat"], lines["vbe"])
+def largest(differences):
+    return max(float(np.max(np.abs(difference))) for difference in differences)
 
 
 def degc_per_lsb(frontend, reference):
@@ -68,22 +56,25 @@ def dac_nonlinearity(array):
 
 
 def corner_shares(data, frontend, converter):
-    quiet = model.Converter(converter.array, model.Comparator(converter.comparator.fast_threshold,
-                                                              converter.comparator.low_noise_threshold),
-                            converter.reference)
+    """Each source as the largest change that it makes to a reading, taken point by point over the range."""
     ideal = model.Converter(model.Array.ideal(), model.Comparator(), converter.reference)
-    noisy = model.temperature_error(converter, frontend).worst_degc
-    silent = model.temperature_error(quiet, frontend).worst_degc
-    curvature = continuous_error(frontend, [model.TRIM_SUPPLY])
+    noisy = model.temperature_error(converter, frontend)
+    quantised = model.temperature_error(ideal, frontend)
+    t = noisy.temperatures
+    supplies = frontend.supplies
+    exact = {supply: continuous_readings(frontend, supply, t) for supply in supplies}
     offset = converter.comparator.low_noise_threshold / converter.array.attenuation
+    shifted = {supply: continuous_readings(frontend, supply, t, offset) for supply in supplies}
     ptat_lsb, vbe_lsb = degc_per_lsb(frontend, converter.reference)
+    worst_lsb, lsb = max(ptat_lsb, vbe_lsb), converter.reference / model.CODES
     return {
-        "total_degc": noisy,
-        "quantisation_degc": model.temperature_error(ideal, straight(frontend)).worst_degc,
-        "noise_degc": noisy - silent,
-        "offset_after_trim_degc": continuous_error(frontend, [model.TRIM_SUPPLY], offset) - curvature,
-        "curvature_degc": curvature,
-        "supply_degc": continuous_error(frontend, frontend.supplies) - curvature,
+        "total_degc": noisy.worst_degc,
+        "quantisation_degc": largest(quantised.errors[s] + t - exact[s] for s in supplies),
+        "noise_3sigma_degc": 3 * converter.comparator.low_noise_noise / converter.array.attenuation / lsb * worst_lsb,
+        "comparator_offset_degc": largest(shifted[s] - exact[s] for s in supplies),
+        "dac_degc": dac_nonlinearity(converter.array) * worst_lsb,
+        "curvature_degc": float(np.max(np.abs(exact[model.TRIM_SUPPLY] - t))),
+        "supply_degc": largest(exact[s] - exact[model.TRIM_SUPPLY] for s in supplies),
         "dac_nonlinearity_lsb": dac_nonlinearity(converter.array),
         "degc_per_lsb_ptat": ptat_lsb,
         "degc_per_lsb_vbe": vbe_lsb,
@@ -103,9 +94,13 @@ def spread(samples):
         vbe.append(float(at_27[1]))
         dac.append(dac_nonlinearity(converter.array))
         errors.append(model.temperature_error(converter, frontend, seed=int(data["seed"])).worst_degc)
-    return {"samples": len(samples), "vptat_sigma_mv": 1e3 * float(np.std(vptat, ddof=1)),
-            "vbe_sigma_mv": 1e3 * float(np.std(vbe, ddof=1)), "dac_nonlinearity_worst_lsb": max(dac),
-            "worst_after_trim_degc": max(errors)}
+    ptat_lsb, vbe_lsb = degc_per_lsb(samples[0][1], samples[0][2].reference)
+    lsb = samples[0][2].reference / model.CODES
+    vptat_sigma, vbe_sigma = float(np.std(vptat, ddof=1)), float(np.std(vbe, ddof=1))
+    return {"samples": len(samples), "vptat_sigma_mv": 1e3 * vptat_sigma, "vbe_sigma_mv": 1e3 * vbe_sigma,
+            "vptat_sigma_before_trim_degc": vptat_sigma / lsb * ptat_lsb,
+            "vbe_sigma_before_trim_degc": vbe_sigma / lsb * vbe_lsb,
+            "dac_nonlinearity_worst_lsb": max(dac), "worst_after_trim_degc": max(errors)}
 
 
 def main(argv=None):

@@ -40,7 +40,8 @@ Xcmp top vcm clock mode outp outn vdd 0 comparator
 Rtop top vcm 1G
 
 .param vcm = 0.6
-.options method=gear reltol=1e-4 klu
+* Sparse, because KLU found no operating point at slow_hot where gmin and source stepping in Sparse do
+.options method=gear reltol=1e-4
 
 .control
 let vdd = vdd_cs

@@ -1,0 +1,21 @@
+# Model bench: run time at a corner
+
+The model bench compares its codes with a whole-sensor run of its own at each corner. The plan counted one pair for
+that run, which would have taken about 3.5 minutes. The first pair after reset starts from mid-scale presets, and at
+slow_cold it read D_PTAT 416 against 408 and D_VBE 800 against 804, with VIN 3.8 LSB off at the sampling instant (the
+sensor run of 2026-12-25 on commit 929868d). So the bench runs both pairs, as the sensor bench does, and compares the
+second.
+
+Measured with `signoff sim signoff/saftemp.toml model --corner X -j 1 --samples 0`, one corner at a time:
+
+| step | tt | slow_cold |
+|---|---|---|
+| front-end sweep, 3 supplies | 2 s | 1 s |
+| bit weights | 9 s | 6 s |
+| comparator thresholds (counted bisection) | 38 s | 32 s |
+| comparator noise, fast and low-noise decks | 65 s | 63 s |
+| whole-sensor run, two pairs | 7.2 min | 6.8 min |
+| bench | 9.1 min | 8.5 min |
+
+Both are over the 8 minutes of the bench's budget, and the item stays in the open items. A mismatch sample runs
+without the noise decks and the whole-sensor run and took 45 s at tt.
