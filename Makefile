@@ -2,7 +2,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout picture lvs-klayout run check test signoff crossings plots datasheet clean
+.PHONY: all netlists layout picture lvs-klayout run check test signoff crossings plots datasheet error-budget \
+	model-records clean
 
 all: netlists
 
@@ -80,6 +81,14 @@ datasheet:
 		-o doc/datasheet_saftemp_rows.rst
 	$(PYTHON) doc/datasheet_table.py signoff/comparator.toml build/signoff/comparator --run "$(COMPARATOR_RUN)" \
 		-o doc/datasheet_comparator_rows.rst
+
+# The model's error budget and its longer records, from the model runs of the last signoff run; outside CI
+MODEL_RUNS ?= build/signoff/saftemp/spec/model
+error-budget:
+	cd model && $(PYTHON) budget.py ../$(MODEL_RUNS)
+
+model-records:
+	cd model && $(PYTHON) records.py ../$(MODEL_RUNS)
 
 clean:
 	rm -rf build
