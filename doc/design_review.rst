@@ -27,8 +27,8 @@ First review
      - blocker
      - Eleven decisions: six fast ones find a 16-code segment, and five low-noise ones search a 32-code window that
        starts 8 codes below it. Fast errors up to 8 LSB are corrected with the binary array unchanged.
-     - Controller testbench (sweep across segment boundaries with injected fast errors); model row on mismatch
-       samples (pending).
+     - Controller testbench and the model's unit tests (sweeps across segment boundaries with injected fast
+       errors); model row on mismatch samples.
    * - R2
      - An NMOS pass switch between P and its mode capacitor charges it only to VDD - Vtn and conducts only after P
        has fallen by Vtn. Qint stays near 40 fC and the noise estimate reads about 185 uV at slow_hot.
@@ -58,7 +58,7 @@ First review
      - major
      - Trim at -40 and 125 degC, each point averaged over 16 pairs, a 1.15 um unit and a DAC-mismatch line. The
        budget closes at 2.75 degC.
-     - Model rows (pending).
+     - model (trim in the model's equations), the model's rows, and the error budget.
    * - R6
      - At slow_cold the amplifier's input common mode is VBE near 0.79 V. A long-L pair and a diode PMOS load leave
        only 45 to 85 mV across the pair at 1.08 V.
@@ -118,7 +118,7 @@ Second review
        mismatch three times worse than designed would raise the budget past 3.0 degC and still pass.
      - major
      - The model's mismatch run takes the ten bit weights of each sample from a short cap_cmim bench.
-     - Not built yet; listed in the pending list with the model.
+     - model (model/dac_weights.sp on every sample).
 
 Found while designing
 ---------------------
@@ -229,7 +229,7 @@ Review of the changed verification plan
      - Mismatch samples read at 1.2 V only would pass a sample that misses at 1.08 V.
      - major
      - The model's per-sample front-end deck sweeps -40 to 125 degC at 1.08, 1.2 and 1.32 V.
-     - Built with the model (pending).
+     - model (model/frontend.sp on every sample), and the unit test with a planted supply term.
    * - V4
      - The plan and the work orders disagreed on the controller in the sensor bench, the model's time and VALID.
      - minor

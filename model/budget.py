@@ -50,9 +50,11 @@ def degc_per_lsb(frontend, reference):
 
 
 def dac_nonlinearity(array):
-    """Largest distance of a trial level from its ideal code, in LSB."""
+    """Largest distance of a trial level from the line through codes 0 and 1023, in LSB; a gain cancels in mu."""
     codes = np.arange(model.CODES)
-    return float(np.max(np.abs(array.level(codes, 1.0) * model.CODES - codes)))
+    levels = array.level(codes, 1.0) * model.CODES
+    line = levels[-1] * codes / codes[-1]
+    return float(np.max(np.abs(levels - line)))
 
 
 def corner_shares(data, frontend, converter):

@@ -40,8 +40,9 @@ Xcmp top vcm clock mode outp outn vdd 0 comparator
 Rtop top vcm 1G
 
 .param vcm = 0.6
-* Sparse, because KLU found no operating point at slow_hot where gmin and source stepping in Sparse do
-.options method=gear reltol=1e-4
+* The 1 TOhm shunt on every node gives the inner nets of the switches' NOR stacks, which float with these static
+* inputs, a DC path. Without it the operating point failed at slow_hot with KLU and at slow_cold with Sparse.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 let vdd = vdd_cs

@@ -14,3 +14,8 @@ A 1 GOhm resistor to VCM sets the floating top plate's operating point. The benc
 
 The charge that opening the top switch leaves on TOP is not in the AC figures. The transient bench had measured it
 as -0.15 mV at tt, code-independent, and it belongs to the sampling line of the error budget.
+
+At slow_hot the first AC bench found no operating point with KLU, fell back to a transient operating point and ran
+for minutes. Sparse found it there but not at slow_cold. With the static controls of the bench, the inner nets of the
+switches' NOR stacks float, as they did in the whole-sensor run, so the bench now puts the same 1 TOhm shunt on every
+node. With KLU it finds the operating point at all four corners in 6 to 9 s.
