@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout picture lvs-klayout run check test signoff crossings plots datasheet error-budget \
-	model-records clean
+	model-records model-plots clean
 
 all: netlists
 
@@ -89,6 +89,15 @@ error-budget:
 
 model-records:
 	cd model && $(PYTHON) records.py ../$(MODEL_RUNS)
+
+# The model's two plots from its corner runs (the mismatch samples left out)
+MODEL_CURVES = $(filter-out $(wildcard $(MODEL_RUNS)/*_sample_*/model_curves.csv),$(wildcard $(MODEL_RUNS)/*/model_curves.csv))
+model-plots:
+	@test -n "$(MODEL_CURVES)" || { echo "model-plots: no model_curves.csv under $(MODEL_RUNS)" >&2; exit 1; }
+	mkdir -p build
+	awk 'FNR > 1 || NR == 1' $(MODEL_CURVES) > build/model_curves.csv
+	$(PYTHON) doc/plots.py model build/model_curves.csv --error doc/temperature_error.png --codes doc/codes.png \
+		--run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -114,7 +114,7 @@ def curves(rows):
 def plot_error(rows, output, run):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for (corner, supply), group in curves(rows).items():
-        axis.plot([row["temp_c"] for row in group], [row["error_degc"] for row in group], marker=".",
+        axis.plot([row["temp_c"] for row in group], [row["error_degc"] for row in group], linewidth=0.8,
                   label=f"{corner}, {supply:g} V")
     axis.set_xlabel("temperature (degC)")
     axis.set_ylabel("error after two-point trim (degC)")
