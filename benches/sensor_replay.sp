@@ -2,8 +2,9 @@ saftemp controller on transistors, replaying the first pair of the whole-sensor 
 * benches/sensor.py puts the corner's models, the cells and the recorded comparator answer (Vanswer) ahead of this
 * body.
 
-* reltol 1e-3 alone stops at a clock edge, and abstol 1e-10 lets it through at half the time of reltol 1e-4.
-.options method=gear reltol=1e-3 abstol=1e-10
+* reltol 1e-3 alone stops at a clock edge, and abstol 1e-10 lets it through at half the time of reltol 1e-4. With the
+* clock gate in the netlist abstol 1e-10 stopped at 2.75 us with a timestep too small, and 1e-11 goes through.
+.options method=gear reltol=1e-3 abstol=1e-11
 
 * controller supply, measured for power; the loads sit on their own
 * The rails are ideal sources: the replay only counts charge, and a rail behind 1 Ohm and 100 pF stopped the run with

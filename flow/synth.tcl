@@ -7,7 +7,8 @@ set out build/rtl
 if {[info exists ::env(RTL_BUILD)]} { set out $::env(RTL_BUILD) }
 
 # Cells kept out of the netlist
-# Scan, latch, clock-gate, tristate and delay cells have no place in this design, and the 16x drives are wasted on it.
+# Scan, latch, clock-gate, tristate and delay cells have no place in the mapped logic, and the 16x drives are wasted on
+# it. The comparator's clock gate is the RTL's own instance of sg13g2_lgcp_1, which no mapping pass touches.
 set avoid {sg13g2_sdf* sg13g2_dl* sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_sighold sg13g2_ebufn_* sg13g2_einvn_*
   sg13g2_antennanp sg13g2_tie* sg13g2_fill_* sg13g2_decap_* sg13g2_dfrbp_2 sg13g2_dfrbpq_2 sg13g2_*_16}
 set dont_use {}
@@ -23,6 +24,8 @@ dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean
+# The clock gate must come through as the kit's cell, or static timing has no gate to check.
+select -assert-count 1 t:sg13g2_lgcp_1
 
 # Core without port buffers, for the logic simulation inside ngspice
 yosys rename sar_ctrl sar_ctrl_core

@@ -72,8 +72,14 @@ module sar_ctrl (
   assign track = window & window_late;
   assign top_sample = window & ~sampled;
 
-  // The enable changes just after the rising edge, while the inverted clock is already low.
-  assign cmp_clk = ~clk & cmp_en;
+  // Comparator clock: the kit's integrated clock gate on the inverted clock, so that static timing checks the
+  // enable against the gating edge. Its latch is open while clk is high, when the enable changes just after the
+  // rising edge, and closes at the falling edge, which passes the whole low half: cmp_clk = ~clk & cmp_en.
+  // The latch has no reset, so reset holds the gate's clock low: cmp_clk falls at once, and the open latch takes
+  // the cleared enable.
+  logic gate_clk;
+  assign gate_clk = ~clk & rst_n;
+  sg13g2_lgcp_1 cmp_gate (.GCLK(cmp_clk), .CLK(gate_clk), .GATE(cmp_en));
 
   // Search steps
   // A trial moves up by the next step when kept (cmp = 0) and down otherwise. Steps 256 to 32 are the binary search

@@ -41,10 +41,10 @@ def main(argv=None):
     out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     out.mkdir(parents=True, exist_ok=True)
 
-    # The kit's cell models carry specify blocks that Icarus can't parse, and the benches need no delays.
-    design = ["rtl/sar_ctrl.sv"]
-    if args.netlist:
-        design = ["-gno-specify", str(CELL_MODELS / "sg13g2_udp.v"), str(CELL_MODELS / "sg13g2_stdcell.v"), args.netlist]
+    # The RTL instantiates the kit's clock gate, so its cell models are compiled in either way. They carry specify
+    # blocks that Icarus can't parse, and the benches need no delays.
+    cells = ["-gno-specify", str(CELL_MODELS / "sg13g2_udp.v"), str(CELL_MODELS / "sg13g2_stdcell.v")]
+    design = [*cells, args.netlist or "rtl/sar_ctrl.sv"]
 
     try:
         for bench, figure in BENCHES:

@@ -202,6 +202,15 @@ module sar_ctrl_tb;
 
   always @(ln) if (rst_n) check(cmp_clk === 1'b0, "ln moved while cmp_clk was high");
 
+  // The clock gate passes whole low halves of clk in cycles 5 to 15 and nothing else: cmp_clk rises only at a falling
+  // edge of clk in those cycles, and falls only at the next rising edge.
+  always @(posedge cmp_clk)
+    if (rst_n) check(clk === 1'b0 && edges >= 0 && edges % 16 >= 5 && $time % (2 * HALF) == 0,
+                     $sformatf("cmp_clk rose outside a falling edge of cycles 5 to 15 (cycle %0d)", edges % 16));
+
+  always @(negedge cmp_clk)
+    if (rst_n) check(clk === 1'b1 && $time % (2 * HALF) == HALF, "cmp_clk fell outside a rising edge of clk");
+
   always @(dout, ch) if (rst_n) check(edges % 16 == 15, "dout or ch moved outside the end of a conversion");
 
   // Test sequence

@@ -77,7 +77,7 @@ meas tran top_sample_fall_ns trig v(clk) val=0.6 fall=7 targ v(top_sample) val=0
 meas tran track_fall_ns trig v(clk) val=0.6 rise=8 targ v(track) val=0.6 fall=1
 meas tran cmp_clk_rise_ns trig v(clk) val=0.6 fall=8 targ v(cmp_clk) val=0.6 rise=1
 meas tran cmp_clk_fall_ns trig v(clk) val=0.6 rise=9 targ v(cmp_clk) val=0.6 fall=1
-meas tran ln_ns trig v(clk) val=0.6 rise=14 targ v(ln) val=0.6 rise=1
+meas tran ln_ns trig v(clk) val=0.6 rise=13 targ v(ln) val=0.6 rise=1
 meas tran supply_ua avg i(Vsupply) from=250n to=3450n
 let supply_ua = -supply_ua * 1e6
 echo "clock to output (ns): sel $&sel_ns boost $&boost_fall_ns track $&track_rise_ns $&track_fall_ns"

@@ -40,11 +40,39 @@ conversion.
 | rising, cycle 5 | `track` falls, `dac` takes the first trial (512), the comparator enable rises |
 | falling, cycles 5 to 15 | `cmp_clk` rises and the comparator evaluates |
 | rising, cycles 6 to 15 and the next 0 | `cmp_clk` falls, `cmp` is read and `dac` takes the next trial |
-| rising, cycle 11 | `ln` rises (it falls at the next cycle 0) |
+| rising, cycle 10 | `ln` rises (it falls at the next cycle 0) |
 
-`cmp_clk` is `~clk & cmp_en`, where the enable is registered on the rising edge. The enable therefore moves only while
-the inverted clock is low, and the gate passes whole low halves. `ln` also moves on rising edges, so it only changes
-while the comparator is in reset.
+`cmp_clk` is `~clk & cmp_en`, where the enable is registered on the rising edge, and comes from the kit's integrated
+clock gate (see Comparator clock gate below). `ln` also moves on rising edges, so it only changes while the comparator
+is in reset.
+
+## Comparator clock gate
+
+`cmp_clk` leaves the kit's latch-based clock gate `sg13g2_lgcp_1`, instance `cmp_gate` in the RTL, with `cmp_en` on its
+`GATE` and the inverted clock on its `CLK`. The gate's latch is open while its `CLK` is low, that is while `clk` is
+high, and `cmp_en` moves just after the rising edge, inside that window. The falling edge of `clk` closes the latch and
+raises `GCLK` when the enable is set, so the gate passes the whole low half in cycles 5 to 15, as the plain gate did.
+Because the cell's Liberty marks it `clock_gating_integrated_cell`, OpenSTA checks `cmp_en` against the rising edge of
+the gate's clock, the falling edge of `clk`: setup 49.1 ns and hold 50.4 ns at the slow corner in the routed layout.
+Before, the gate was an `sg13g2_nor2b_1` that OpenSTA did not check, and only the tree's branch timing kept it free of
+glitches.
+
+The latch has no reset, and it comes up unknown. Reset therefore holds the gate's clock low: the gate's `CLK` is `~clk &
+rst_n` (one `sg13g2_nor2b_1`), so `cmp_clk` falls as soon as `rst_n` does, and the open latch takes the cleared enable.
+A release of `rst_n` in the low half raises the gate's clock while the enable is 0, which gives no pulse. The note Clock
+gate without a reset tells why.
+
+Synthesis keeps the instance as it is; `flow/synth.tcl` asserts that exactly one `sg13g2_lgcp_1` comes through. The
+Icarus benches compile the kit's Verilog models with the RTL for it (`-gno-specify`), and the whole-sensor logic image
+already has them.
+
+In `flow/openroad/sar_ctrl.sdc`, `cmp_clk` is a generated clock on its output port (`-edges {2 3 4}` of `clk`, so it
+rises at the falling edge), as a clock forwarded to the comparator. The comparator's answer `cmp` counts from the rising
+edge of `cmp_clk` at that port, 0.59 to 0.67 ns after the falling edge of `clk` at the slow corner and 0.25 to 0.29 ns
+at the fast one: through the tree, the clock gate and the port buffer. OpenSTA's `check_setup` still lists the port as
+an output with no output delay and as an unconstrained endpoint. An output delay on it would time nothing, because a
+clock that reaches a port is no data path (on the Yosys netlist `report_checks -to` found no path to it), and sign-off's
+own check of unconstrained endpoints leaves clock sources out.
 
 The half-cycle outputs come from three registers: `window` (rising edge, high in cycles 0 to 4), `window_late` (the same
 window half a cycle later, falling edge) and `sampled` (falling edge of cycle 4 to falling edge of cycle 5). Then
@@ -94,7 +122,7 @@ them.
 |---|---|---|---|---|
 | count | 5 | 31 | rising | pair count, so the first edge starts cycle 0 |
 | cmp_en | 1 | 0 | rising | comparator enable, cycles 5 to 15 |
-| ln | 1 | 0 | rising | low-noise mode, cycles 11 to 15 |
+| ln | 1 | 0 | rising | low-noise mode, cycles 10 to 15 |
 | window | 1 | 0 | rising | cycles 0 to 4 |
 | window_late | 1 | 0 | falling | cycles 0 to 4, half a cycle later |
 | sampled | 1 | 0 | falling | falling edge of cycle 4 to falling edge of cycle 5 |
@@ -110,23 +138,25 @@ reset to 1 are mapped to reset flip-flops with inverters around them.
 ## Netlist for the transistor benches
 
 `make rtl-netlist` runs `flow/synth.tcl` in Yosys (typical Liberty, `dfflibmap` and `abc`, with scan, latch, clock-gate,
-tristate and delay cells excluded) and `flow/netlist_to_spice.py`, which writes `build/rtl/sar_ctrl.spice` in the kit's
-pin order with the supplies on `VDD` and `VSS`. Every output has an `sg13g2_buf_2` and every input an `sg13g2_buf_8`,
+tristate and delay cells excluded from the mapping, which leaves the RTL's own clock gate alone) and
+`flow/netlist_to_spice.py`, which writes `build/rtl/sar_ctrl.spice` in the kit's pin order with the supplies on `VDD`
+and `VSS`. Every output has an `sg13g2_buf_2` and every input an `sg13g2_buf_8`,
 because the outputs drive switch drivers and the clock and reset fan out to all 36 registers. The design needs no tie
 cell. A bench includes the kit's `sg13g2_stdcell.spice` itself.
 
 | cells | count |
 |---|---|
 | sg13g2_dfrbpq_1 | 36 |
+| sg13g2_lgcp_1 (comparator clock gate) | 1 |
 | port buffers (buf_2, buf_8) | 31 |
-| logic | 177 |
-| total | 244 cells, 2342 transistors |
+| logic | 178 |
+| total | 246 cells, 2380 transistors |
 
 ## Verification
 
 | bench | command | result |
 |---|---|---|
-| self-checking bench around the model (`tests/logic/sar_ctrl_tb.sv`) | `make logic` | failures = 0 (13.2 million checks over about 16,900 conversions) |
+| self-checking bench around the model (`tests/logic/sar_ctrl_tb.sv`) | `make logic` | failures = 0 (26.7 million checks over about 33,200 conversions) |
 | reset test (`tests/logic/sar_ctrl_reset_tb.sv`) | `make logic` | unknown_outputs = 0 |
 | both benches on the Yosys netlist with the kit's cell models | `make logic-gates` | failures = 0, unknown_outputs = 0 |
 | netlist converter | `pytest tests/test_flow_netlist.py` | passes |
@@ -137,19 +167,25 @@ and each code with floor(1024 VIN / VREF). Inputs are random, then swept in 0.05
 boundaries at 32, 64, 256, 480, 512, 544, 768, 960 and 992 and near both ends of the range, each with no error,
 +16 LSB, -16 LSB and random errors up to 16 LSB on every fast decision. Errors up to 40 LSB are also run, where only the
 reference search is checked. It also checks the level of every output in every half cycle, that outputs move only at clock edges,
-`ln` only while `cmp_clk` is low, `valid` and `ch` around the warm-up, the preset at cycle 0, and the reset values after
+`ln` only while `cmp_clk` is low, `cmp_clk` rising only at a falling edge of cycles 5 to 15 and falling only at a
+rising edge, `valid` and `ch` around the warm-up, the preset at cycle 0, and the reset values after
 an asynchronous reset in the middle of a conversion. The reset test starts from power-up and from states poisoned with
 an unknown `cmp`, asserts and releases `rst_n` at random times, and counts outputs that are x or z afterwards. Both
-benches run in about 35 s.
+benches run in about 70 s.
 
 `tests/logic/sar_ctrl_tran.sp` runs the netlist on the kit's transistors (tt, 1.2 V, 27 degC) for the first two
 conversions and prints the levels of every half cycle, which match the sequence above. It is run from the project root
-with `ngspice -b tests/logic/sar_ctrl_tran.sp` after `make rtl-netlist`.
+with `ngspice -b tests/logic/sar_ctrl_tran.sp` after `make rtl-netlist`. The figures below are from the netlist before
+the clock gate, except the clock to `cmp_clk`. In the session that added the gate, the deck stopped with a timestep too
+small in the second conversion, with the netlist before the gate as with the new one (see the note Transistor replay
+stopped with the clock gate in the netlist). The first conversion ran through and matched the sequence. The deck
+measured `ln` from the rising edge that starts cycle 11, but `ln` rises at the one that starts cycle 10, which it now
+measures from.
 
 | figure (sar_ctrl_tran.sp, tt) | value |
 |---|---|
 | clock to `sel`, `boost`, `track`, `top_sample`, `ln` | 0.35 to 0.47 ns |
-| clock to `cmp_clk` | 0.22 to 0.24 ns |
+| clock to `cmp_clk`, through the clock gate | 0.30 (fall) to 0.35 ns (rise); 0.22 to 0.24 ns through the NOR gate before |
 | supply current, two conversions, each output loaded by an sg13g2_inv_1 | 13.3 uA (16 uW) |
 | run time, TMAX 10 ns | 6 min 46 s for 3.6 us |
 
@@ -162,10 +198,11 @@ its own, with 5% early and late derates, and prints the worst of the two.
 
 | figure (flow/openroad/run.py) | value |
 |---|---|
-| setup_slack_ns | 6.691 (slow corner, `cmp` to `dac[9]`) |
-| hold_slack_ns | 0.108 (fast corner) |
+| setup_slack_ns | 6.361 (slow corner, `cmp` to `dac[8]`) |
+| hold_slack_ns | 0.105 (fast corner, `ln` to its port) |
 | route_violations | 0 |
-| run time | 1 min 35 s on two cores |
+| run time | 1 min 43 s on two cores |
 
-The SDC lets `cmp` arrive up to 40 ns after the falling edge. The worst setup path then leaves 6.7 ns, so the
-comparator's answer must be settled about 3.3 ns before the rising edge at the slow corner.
+The SDC lets `cmp` arrive up to 40 ns after `cmp_clk` rises at its port. The worst setup path then leaves 6.4 ns, so
+the comparator's answer must be settled about 3 ns before the next rising edge at the slow corner. The clock gate's
+enable checks leave 49 to 50 ns at both corners (see the note Controller through the OpenROAD flow).

@@ -75,10 +75,23 @@ The settings from the sign-off tool's guide to closing a stock flow were confirm
 and a layer adjustment of 0.05, the same flow took 141 s instead of 52 s, of which global and detailed routing took
 134 s instead of 43 s.
 
-## Limits
+## Comparator clock
 
-`cmp_clk` has no output delay, so `check_setup` reports it as the one unconstrained endpoint. It is the inverted clock
-gated by `cmp_en`, and the `cmp` budget already counts from the falling edge that raises it. Synthesis builds the gate
-as an `sg13g2_nor2b_1`, which OpenSTA does not recognise as a clock gate, so no gating check on it enters the figures.
-In the final layout the clock reaches that gate from its own branch of the tree about 0.5 ns (slow) and 0.2 ns (fast)
-before `cmp_en` changes, which keeps `cmp_clk` free of glitches.
+`cmp_clk` comes from the kit's clock gate `sg13g2_lgcp_1` (see the controller's design note, section Comparator clock
+gate), and the SDC makes it a generated clock on its output port, from which the `cmp` budget counts. Run of
+2026-12-25, 22:19 UTC, `signoff sim signoff/saftemp.toml flow -j 1`, 1 min 43 s wall time:
+
+| corner | setup slack (ns) | hold slack (ns) | gate enable setup, hold (ns) | `cmp_clk` at its port after the falling edge (ns) |
+|---|---|---|---|---|
+| slow, 1.08 V, 125 C | 6.361 | 0.321 | 49.06, 50.41 | 0.59 to 0.67 |
+| fast, 1.32 V, -40 C | 8.359 | 0.105 | 49.49, 50.14 | 0.25 to 0.29 |
+
+The worst setup path still runs from `cmp` to a `dac` register (`dac[8]` now), with 6.361 ns against the 6.889 ns of
+the last sign-off run. About 0.1 ns of the difference is the budget's new start: `cmp_clk` reaches its port 0.59 to
+0.67 ns after the falling edge at the slow corner, and the mean clock arrival at the registers, from which the budget
+counted before, is 0.54 ns in this layout. The rest was not traced. The worst hold path is the register `ln` to its port at the fast corner. Routing ended with 0
+violations. The tree builder gave the gate's clock a branch of its own (`clkbuf_1_0__f_clk` to the `sg13g2_nor2b_1`
+ahead of the gate) and left the one-sink nets behind it alone (CTS-0041, CTS-0105).
+
+`check_setup` lists `cmp_clk` as an output without an output delay and as an unconstrained endpoint. That port is the
+source of the generated clock, and an output delay on it would time nothing.
