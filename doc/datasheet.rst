@@ -186,7 +186,10 @@ Results
 The two tables below are typed out by ``doc/datasheet_table.py`` from the reports of signoff runs (``make
 datasheet``). The Netlist column is read from the cells that each bench simulated in that run:
 
-- model: the Python model, which is not built yet, so its rows are pending.
+- model: the Python model (``model/``), run on block simulations at the same corner or mismatch sample. Its
+  bench sweeps the front end's schematic over -40 to 125 degC at 1.08, 1.2 and 1.32 V, measures the array's bit
+  weights, bisects the extracted comparator's threshold in each mode and takes its noise estimates, and at each
+  corner runs a whole-sensor pair of its own to compare codes. The document Error budget gives each source's share.
 - schematic: the hand-written subcircuits with junction areas and estimated wire loads.
 - extracted: the comparator's layout, extracted by Magic (capacitance only).
 - schematic, extracted comparator: every block on its schematic except the comparator. In the whole-sensor bench the
@@ -234,8 +237,21 @@ input pair. That is the likely cause, and it has not been checked by a run of it
 Temperature error and codes
 ---------------------------
 
-The plots of the temperature error after trim at each corner and of both codes against temperature are not made
-yet. They come from the Python model, which is not built, and ``make plots MODEL=CSV`` will draw them from its sweep.
+.. figure:: temperature_error.png
+   :width: 100 %
+
+   Error of the reading after the two-point trim against temperature, at each corner and supply, from the model.
+   Made by ``make model-plots`` from the model runs of the local ``signoff run signoff/saftemp.toml`` of
+   2026-12-25 on commit 3323842.
+
+.. figure:: codes.png
+   :width: 100 %
+
+   D_PTAT (solid) and D_VBE (dashed) against temperature at each corner and supply, from the model and the same run.
+
+The error is largest in the middle of the range, where the curvature of the ratio is left after a trim at both ends,
+and the curves step by one code, about 0.4 degC, along the way. At fast_cold the supply moves the reading most, and
+the 1.08 V curve falls below the others above 80 degC.
 
 Layout
 ------

@@ -1,17 +1,18 @@
 Error budget
 ============
 
-The sensor reads temperature from mu = D_PTAT / (D_PTAT + D_VBE) after a two-point trim at -40 and 125 degC and
-1.2 V, each trim point averaged over 16 pairs. The specification asks for 3.0 degC after trim from -40 to 125 degC
-and 1.08 to 1.32 V, at every corner and on every mismatch sample. One LSB (0.98 mV) is worth up to @PTAT_LSB@ degC on
-D_PTAT and @VBE_LSB@ degC on D_VBE (model, @WORST_LSB_CORNER@), so the budget below is in degC after trim, and the
-offsets are also given before trim, where they set the range that the trim must cover.
+The sensor reads temperature from mu = D_PTAT / (D_PTAT + D_VBE) after a two-point trim at -40 and 125 degC and 1.2 V,
+each trim point averaged over 16 pairs. The specification asks for 3.0 degC after trim from -40 to 125 degC and 1.08
+to 1.32 V, at every corner and on every mismatch sample. One LSB (0.98 mV) is worth up to 0.44 degC on D_PTAT and 0.33
+degC on D_VBE (model, slow_cold), so the budget below is in degC after trim, and the offsets are also given before
+trim, where they set the range that the trim must cover.
 
-Every figure comes from the Python model (``model/``) run on block simulations at the same corner or mismatch sample
-(``model/bench.py``), from @RUN@. ``make error-budget`` prints each line from the saved block figures of that run
-(``model/budget.py``), and ``make model-records`` prints the code linearity and the error against temperature at each
-supply (``model/records.py``). A line is the largest change that its source alone makes to a reading, over the
-temperature range and the supplies, at the worst corner.
+The figures come from the Python model (``model/``), run on block simulations at the same corner or mismatch sample
+(``model/bench.py``) in the local ``signoff run signoff/saftemp.toml`` of 2026-12-25 on commit 3323842, unless a line
+names a testbench of its own. ``make error-budget`` prints the model's lines from the block figures that this run
+saved (``model/budget.py``), and ``make model-records`` prints the code linearity and the error against temperature at
+each supply (``model/records.py``, recorded in the document Model records). A line is the largest change that its
+source alone makes to a reading, over the temperature range and the supplies, at the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,61 @@ temperature range and the supplies, at the worst corner.
      - After trim
      - Figure and where it comes from
      - How the model treats it
-@TABLE@
+   * - Quantisation
+     - 0.58 degC (tt)
+     - Largest change of a reading between 10-bit codes and exact fractions of VREF, with both trim points quantised
+       too (model). 0.45 to 0.58 degC over the corners.
+     - The controller's search, decision by decision, which gives floor codes.
+   * - Comparator noise, low-noise mode
+     - 0.14 degC at 3 sigma (slow_hot)
+     - 102.9 uVrms at slow_hot, 66.0 to 102.9 uVrms over the corners (extracted, estimate, from the comparator_ln
+       testbench inside the model bench). That is 0.11 LSB.
+     - A Gaussian draw with a fixed seed on every low-noise decision at the corners, and the fast-mode estimate
+       (272 to 429 uVrms) on every fast one. Mismatch samples run without noise, because mismatch hardly moves it
+       and its decks would take the sample past its minute.
+   * - Comparator offset
+     - 0.07 degC (worst sample)
+     - Before trim, the low-noise threshold spreads by 4.3 mV sigma over the 20 samples at tt, worst 10.2 mV, which
+       moves the reading at 27 degC by 0.9 degC (extracted, counted bisection in the comparator_offset testbench
+       inside the model bench). It is common to both codes, so the trim removes nearly all of it.
+     - The threshold of each mode on every decision, referred to VIN through the measured attenuation from the
+       bottom plates to TOP (0.974 to 0.978).
+   * - Amplifier offset, npn area and resistor spread on VPTAT
+     - in the sample total
+     - Before trim, VPTAT spreads by 22.5 mV sigma at 27 degC and 1.2 V over the 20 samples, 9.8 degC (model on the
+       schematic front end). After trim the worst sample reads 2.47 degC against 1.87 degC at tt without mismatch.
+     - Each sample's own front-end sweep at three supplies.
+   * - VBE spread
+     - in the sample total
+     - Before trim, VBE spreads by 2.2 mV sigma, 0.73 degC (model on the schematic front end).
+     - As above.
+   * - Curvature
+     - 1.74 degC (slow corners)
+     - Error of mu at 1.2 V from exact voltages after trim: 1.30 degC at tt, 0.52 degC at fast_cold (model on the
+       schematic front end).
+     - The sweep's 1 degC points joined by a cubic spline, read every 0.1 degC.
+   * - Supply, 1.08 to 1.32 V
+     - 0.95 degC (fast_cold)
+     - Change of the reading from 1.2 V to either end at one temperature, after the trim at 1.2 V: 0.61 degC at tt
+       and 0.47 degC at the slow corners (model on the schematic front end).
+     - The front end swept at 1.08, 1.2 and 1.32 V. The array and the comparator are taken at the corner's own
+       supply.
+   * - DAC mismatch
+     - 0.15 degC (worst sample)
+     - Trial levels against the line through their end points: 0.34 LSB at worst over the 20 samples, below
+       0.02 LSB at every corner (model from the cap_cmim testbench on each sample, schematic).
+     - Every trial level from the ten measured bit weights.
+   * - Sampling and settling
+     - not in the model
+     - The array holds 1.40 LSB less than the source at slow_cold and 0.28 LSB at slow_hot (sampling testbench,
+       schematic with the extracted comparator, an open item). At 0.44 degC an LSB that would be up to 0.62 degC.
+     - The model converts the unloaded DC voltages. The whole-sensor pair that it is compared with includes the
+       sampling, and the two agree within 2 LSB at slow_cold.
+   * - Total
+     - 2.22 degC (slow_cold); 2.47 degC (worst of 20 samples at tt)
+     - The model's figure at each corner and on each sample, against 3.0 degC. The stretch goal of 1.5 degC is met
+       at fast_cold only (1.24 degC).
+     -
 
 The lines do not add up to the total, because curvature, supply and quantisation partly cancel and do not peak at
 the same temperature. The total is the model's own figure, the largest error of any reading at the corner, and it
@@ -30,18 +85,17 @@ is what the rows temp_error and temp_error_mismatch judge.
 Decision schedule
 -----------------
 
-The controller makes five fast decisions and then six low-noise ones. The fifth fast decision picks a 32-code
-segment, and the low-noise search covers a 64-code window that starts 16 codes below it, so a fast error of up to
-16 LSB (15.6 mV) is repaired exactly. The fast errors that the budget must cover are the mode offset difference
-(@MODE_DIFF@ mV, worst of 20 mismatch samples at slow_hot, extracted), the DAC's kickback into TOP (about 1.5 mV in
-the whole-sensor run, schematic) and the fast-mode noise at 4.5 sigma (@FAST_NOISE_WORST@ uVrms at slow_hot, so
-@FAST_NOISE_45@ mV, extracted estimate). Together they reach about @FAST_SUM@ mV. A window of 32 codes with five
-low-noise decisions would repair only 7.8 mV, which leaves almost no margin, while the 64-code window leaves about
-@FAST_MARGIN@ mV. The unit tests of the model check that fast errors of up to 8 LSB, fixed or drawn at random for
-each decision, leave every code within 1 LSB.
+The controller makes five fast decisions and then six low-noise ones. The fifth fast decision picks a 32-code segment,
+and the low-noise search covers a 64-code window that starts 16 codes below it, so a fast error of up to 16 LSB (15.6
+mV) is repaired exactly. The fast errors that the window must cover are the mode offset difference (3.80 mV, worst of
+20 mismatch samples at slow_hot, extracted, row mode_offset_difference of the same run), the DAC's kickback into TOP
+(up to 1.5 mV in the capacitive testbench of the design note Fast decisions off by 10 mV in the whole sensor,
+schematic) and the fast-mode noise at 4.5 sigma (429 uVrms at slow_hot, so 1.9 mV, extracted estimate). Together they
+reach about 7.2 mV. A window of 32 codes with five low-noise decisions would repair only 7.8 mV, which leaves almost
+no margin, while the 64-code window leaves about 8.4 mV. The unit tests of the model check that fast errors of up to 8
+LSB, fixed or drawn at random for each decision, leave every code within 1 LSB.
 
 The sixth low-noise decision costs no conversion time, because every decision has its own 100 ns clock cycle and a
-low-noise decision completes within @LN_DELAY@ ns (extracted, slow_hot), and adds the energy of one low-noise
-decision a conversion. The low-noise noise (@LN_NOISE@ uVrms at the worst corner, extracted estimate) is
-@LN_NOISE_LSB@ LSB, so three sigma stays within @LN_NOISE_DEGC@ degC, and the last decisions need no more
-integration charge.
+low-noise decision completes within 27.6 ns (extracted, slow_hot). It adds the energy of one low-noise decision a
+conversion. The noise in low-noise mode (102.9 uVrms at the worst corner, extracted estimate) is 0.11 LSB, so three
+sigma stays within 0.14 degC, and the last decisions need no more integration charge.

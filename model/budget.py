@@ -89,8 +89,9 @@ def corner_shares(data, frontend, converter):
 
 def spread(samples):
     """Spread over the mismatch samples at 27 degC and 1.2 V, before trim, and the worst error after it."""
-    vptat, vbe, dac, errors = [], [], [], []
+    vptat, vbe, dac, errors, thresholds = [], [], [], [], []
     for data, frontend, converter in samples:
+        thresholds.append(converter.comparator.low_noise_threshold)
         at_27 = frontend.at(model.TRIM_SUPPLY, 27.0)
         vptat.append(float(at_27[0]))
         vbe.append(float(at_27[1]))
@@ -102,7 +103,31 @@ def spread(samples):
     return {"samples": len(samples), "vptat_sigma_mv": 1e3 * vptat_sigma, "vbe_sigma_mv": 1e3 * vbe_sigma,
             "vptat_sigma_before_trim_degc": vptat_sigma / lsb * ptat_lsb,
             "vbe_sigma_before_trim_degc": vbe_sigma / lsb * vbe_lsb,
+            "ln_threshold_sigma_mv": 1e3 * float(np.std(thresholds, ddof=1)),
+            "ln_threshold_worst_mv": 1e3 * float(np.max(np.abs(thresholds))),
+            "ln_threshold_worst_before_trim_degc": offset_before_trim(samples, max(thresholds, key=abs)),
+            "ln_threshold_worst_after_trim_degc": offset_after_trim(samples, max(thresholds, key=abs)),
             "dac_nonlinearity_worst_lsb": max(dac), "worst_after_trim_degc": max(errors)}
+
+
+def offset_before_trim(samples, threshold):
+    """Move of the reading at 27 degC and 1.2 V for a threshold common to both codes, with the clean trim line."""
+    _, frontend, converter = samples[0]
+    offset = threshold / converter.array.attenuation
+    vptat, vbe = frontend.at(model.TRIM_SUPPLY, 27.0)
+    cold, hot = (np.divide(*pair) for pair in
+                 ((v, v + b) for v, b in (frontend.at(model.TRIM_SUPPLY, model.TRIM_COLD),
+                                          frontend.at(model.TRIM_SUPPLY, model.TRIM_HOT))))
+    slope = (hot - cold) / (model.TRIM_HOT - model.TRIM_COLD)
+    return float(abs((vptat + offset) / (vptat + vbe + 2 * offset) - vptat / (vptat + vbe)) / slope)
+
+
+def offset_after_trim(samples, threshold):
+    _, frontend, converter = samples[0]
+    offset = threshold / converter.array.attenuation
+    t = np.linspace(model.TRIM_COLD, model.TRIM_HOT, 1651)
+    return largest(continuous_readings(frontend, supply, t, offset) - continuous_readings(frontend, supply, t)
+                   for supply in frontend.supplies)
 
 
 def main(argv=None):

@@ -22,8 +22,8 @@ the integration nodes.
 
 ## Results
 
-The figures below come from one `signoff run` of `signoff/saftemp.toml` on 2026-12-25 (SIGNOFF OPEN, with the
-sampling row and the model's rows open). They are ngspice simulations with the kit's corner models and estimated
+The figures below come from one local `signoff run` of `signoff/saftemp.toml` on 2026-12-25 on commit 3323842
+(SIGNOFF OPEN, with the sampling row open). They are ngspice simulations with the kit's corner models and estimated
 wire loads: the comparator is its extracted layout, and every other block is its schematic. Each row is the worst
 over the corners tt, slow_hot, slow_cold and fast_cold unless a corner is named. The
 [datasheet](doc/datasheet.rst) lists every row of the sign-off configurations with its corner, netlist and run.
@@ -38,14 +38,15 @@ over the corners tt, slow_hot, slow_cold and fast_cold unless a corner is named.
 | fast decision, 1 mV input | 3.0 ns | 2.19 ns | slow_hot | extracted |
 | whole sensor, code error of both codes of the last pair | 2 LSB | 2 LSB (D_PTAT 411 against 409) | slow_cold | schematic, extracted comparator |
 | whole sensor at typical | 2 LSB | 1 LSB (D_PTAT 529 against 528, D_VBE 721 against 720) | tt | schematic, extracted comparator |
-| whole sensor, average power | 100 uW | 80.8 uW (analog 64.4, controller 16.4) | tt | schematic, extracted comparator |
+| whole sensor, average power | 100 uW | 81.1 uW (analog 64.4, controller 16.6) | tt | schematic, extracted comparator |
 | charge held by the array against the source (our own row) | 0.25 LSB | **1.40 LSB, open** | slow_cold | schematic, extracted comparator |
 | fast against low-noise threshold on 20 mismatch samples (our own row) | 4.0 mV | 3.80 mV | slow_hot | extracted |
 | controller replay on transistors against the logic (our own row) | 0 | 0 | tt | schematic |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | Icarus |
-| controller through OpenROAD: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 6.889 ns, 0.106 ns, 0 | slow and fast Liberty | layout of the standard cells |
-| temperature error after two-point trim | 3.0 degC | not built | | model |
-| model against transistors | 2 LSB | not built | | model |
+| controller through OpenROAD: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 6.361 ns, 0.105 ns, 0 | slow and fast Liberty | layout of the standard cells |
+| temperature error after two-point trim, -40 to 125 degC, 1.08 to 1.32 V | 3.0 degC | 2.22 degC (stretch goal 1.5 met at fast_cold only) | slow_cold | model |
+| the same on 20 mismatch samples | 3.0 degC | 2.47 degC | tt, sample 11 | model |
+| model codes against the whole sensor's | 2 LSB | 2 LSB (D_PTAT 409 against 411) | slow_cold | model against schematic, extracted comparator |
 
 Beside the rows, the loop bench keeps 294 mV across the amplifier's input pair at slow_cold with 67 to 68 dB of loop
 gain, and the front end draws 39.3 uA at tt. The low-noise stretch goal of 80 uVrms is missed at tt (88.5 uVrms),
@@ -54,6 +55,14 @@ the sampling instants, VIN was within 0.07 LSB of the front-end node at each sam
 over both pairs, which fall in the warm-up. `make crossings` found both codes 8 to 10 LSB low at ff, 1.08 V and
 125 degC with fast passives (see the document Crossings of the ranges). Everything not yet met or not yet built is
 listed in `signoff/pending`.
+
+The temperature error comes from the Python model in `model/`. At each corner and mismatch sample its bench sweeps
+the front end's schematic from -40 to 125 degC at 1.08, 1.2 and 1.32 V, measures the array's ten bit weights, bisects
+the extracted comparator's threshold in each mode, and at the corners takes the noise estimates of both modes and
+runs a whole-sensor pair of its own to compare codes. The model then repeats the controller's search decision by
+decision, trims at -40 and 125 degC and reads every 0.1 degC. The curvature left after the trim (up to 1.74 degC at
+the slow corners) and the supply (up to 0.95 degC at fast_cold) are its largest shares. The document Error budget
+gives each source and the reason for five fast and six low-noise decisions.
 
 ## Set-up
 
@@ -71,12 +80,16 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 runs `make check`, and prints the open items, the time of each bench and that of the fault batch. `make crossings`
 runs each block's shortest bench, the sampling bench and the whole sensor where process, passives, supply and
 temperature cross, outside CI. `make plots` draws the datasheet's plot of the comparator's decision time from a
-sweep of its own, also outside CI.
+sweep of its own, also outside CI. After a `signoff run`, `make error-budget` and `make model-records` print the
+model's error budget and its longer records (code linearity, error against temperature at each supply) from the block
+figures that the model bench saved, and `make model-plots` draws its two plots.
 
 In the whole-sensor bench the controller runs as its gate-level netlist in Icarus through ngspice's d_cosim, with its
 port cells on transistors, and at tt its transistor netlist replays the first pair alone for its power and for a
-cycle-by-cycle comparison with the logic. The bench takes 7.0 to 7.7 minutes of one core a corner, and 12.2 at tt
-with the replay, which is over its budget of 10 and is listed in the open items.
+cycle-by-cycle comparison with the logic. The bench takes 7.0 to 7.7 minutes of one core a corner, and 11.5 at tt
+with the replay, which is over its budget of 10 and is listed in the open items. The model bench takes 8.9 to 9.2
+minutes a corner, over its budget of 8 because its whole-sensor run covers both pairs, and 0.8 minutes a mismatch
+sample.
 
 ## Layout of the project
 
@@ -88,5 +101,6 @@ with the replay, which is over its budget of 10 and is listed in the open items.
 | `benches/` | ngspice testbenches and the scripts that measure their figures |
 | `layout/` | the comparator's layout generator, its picture, and our own layout rule measurements |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `tests/` | unit tests of the measurement scripts and generators, and the controller's testbench |
-| `doc/` | the design review, notes on design failures, and the datasheet |
+| `model/` | the Python model, its bench and decks, and the scripts of its error budget and records |
+| `tests/` | unit tests of the measurement scripts, generators and model, the controller's testbench, planted faults |
+| `doc/` | the datasheet, the error budget, the model's records, the design review, and notes on design failures |
