@@ -123,7 +123,7 @@ Second review
 Found while designing
 ---------------------
 
-Three points of the plan did not hold once the blocks were simulated.
+Five points of the plan did not hold once the blocks were simulated.
 
 - The plan cleared the transmission gates, expecting their mid-rail resistance at slow_cold to rise only 3 to 6 times
   over typical. A DC sweep of a small gate showed 12 to 16 times (59 kOhm at 0.5 V). The mux was sized for the cold
@@ -136,6 +136,12 @@ Three points of the plan did not hold once the blocks were simulated.
   through bottom plates that hung on switches sized only for DAC settling, while VCM sat on its reservoir. The VREF
   and VSS switches now scale with their slice to about 50 ps, which brings the in-circuit fast threshold to 1.0 to
   1.5 mV, inside the 8 LSB that the low-noise search repairs. The sensor bench covers it through the code error.
+- The plan gave the model one whole-sensor pair a corner. The first pair after reset starts from mid-scale presets and
+  read D_PTAT 8 LSB off at slow_cold, so the model compares the second pair, as the sensor bench does, and takes 8.5
+  to 9.2 minutes a corner against its 8. The model bench covers the agreement, and the run time is an open item.
+- The kit's integrated clock gate has no reset, and its latch came up unknown in the reset test. Its clock is gated
+  by RST_N as well, so reset pulls CMP_CLK low and clears the latch. The reset test and the controller's testbench
+  cover it, and static timing now checks the enable.
 
 Review of the first cut
 -----------------------
