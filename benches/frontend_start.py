@@ -92,13 +92,12 @@ def operating_point(includes, folder, temperature):
             raise BenchError(f"the front-end operating point printed no v({node})")
         found[node] = float(match.group(1))
 
-    running_core(found, temperature)
+    running_core(found["vr1"] - found["xcore.vq2"], temperature)
     return found
 
 
-def running_core(nodes, temperature):
+def running_core(drop, temperature):
     """The running core carries about UT ln 8 across R1; the zero-current state does not."""
-    drop = nodes["vr1"] - nodes["xcore.vq2"]
     expected = BOLTZMANN_OVER_Q * (temperature + 273.15) * math.log(8)
     if not 0.75 < drop / expected < 1.25:
         raise BenchError(f"the front end settled with {1e3 * drop:.1f} mV across R1, not the running core")

@@ -58,6 +58,14 @@ def read_sweep(path):
     return sweeps
 
 
+def save(figure, output, run):
+    """Writes the figure with the run that made it printed under the plot."""
+    figure.text(0.01, 0.01, run, fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def plot_sweep(sweeps, output, run):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4))
     for axis, (mode, points) in zip(axes, sweeps.items()):
@@ -75,10 +83,7 @@ def plot_sweep(sweeps, output, run):
         axis.grid(True, which="both", linewidth=0.3)
         axis.legend(fontsize=8)
     figure.suptitle("Comparator decision time, extracted layout, tt (1.2 V, 27 degC)", fontsize=10)
-    figure.text(0.01, 0.01, run, fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output, run)
 
 
 def read_model(path):
@@ -121,10 +126,7 @@ def plot_error(rows, output, run):
     axis.set_title("Temperature error, model", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.text(0.01, 0.01, run, fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output, run)
 
 
 def plot_codes(rows, output, run):
@@ -138,10 +140,7 @@ def plot_codes(rows, output, run):
     axis.set_title("Codes against temperature, model", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.text(0.01, 0.01, run, fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output, run)
 
 
 def main(arguments=None):

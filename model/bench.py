@@ -73,7 +73,7 @@ def frontend_sweep(includes, folder):
         data = np.vstack([sweep_columns(folder / name.format(index=index)) for name in SWEEP_FILES])
         data = data[np.unique(data[:, 0], return_index=True)[1]]
         for row in data:
-            running_core({"vr1": row[3], "xcore.vq2": 0.0}, row[0])
+            running_core(row[3], row[0])
         if temperatures is None:
             temperatures = data[:, 0]
         elif not np.array_equal(temperatures, data[:, 0]):

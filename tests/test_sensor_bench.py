@@ -90,14 +90,14 @@ def test_charge_of_a_known_current():
 
 
 def test_running_core_is_told_from_a_dead_one():
-    frontend_start.running_core({"vr1": 0.686, "xcore.vq2": 0.6323}, 27.0)
+    frontend_start.running_core(0.686 - 0.6323, 27.0)
     with pytest.raises(frontend_start.BenchError):
-        frontend_start.running_core({"vr1": 0.686, "xcore.vq2": 0.686}, 27.0)
+        frontend_start.running_core(0.686 - 0.686, 27.0)
     with pytest.raises(frontend_start.BenchError):
-        frontend_start.running_core({"vr1": 0.686, "xcore.vq2": 0.686 - 2 * 0.0537}, 27.0)
+        frontend_start.running_core(0.686 - (0.686 - 2 * 0.0537), 27.0)
     with pytest.raises(frontend_start.BenchError):
         # the same drop read at twice the absolute temperature
-        frontend_start.running_core({"vr1": 0.686, "xcore.vq2": 0.6323}, 2 * 300.15 - 273.15)
+        frontend_start.running_core(0.686 - 0.6323, 2 * 300.15 - 273.15)
 
 
 def test_missing_or_garbled_setting_fails(monkeypatch):
