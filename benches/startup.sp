@@ -77,6 +77,7 @@ let drop = v(VR1) - v(xcore.VQ2)
 let approach = drop / found[1] - 0.99
 meas tran istart avg i(Vstart) from=18u to=21u
 meas tran isupply avg i(Vsup) from=18u to=21u
+let reached = 0
 meas tran reached when approach=0 cross=last
 let found[2] = drop[length(drop) - 1]
 let found[3] = istart
@@ -87,11 +88,9 @@ let r1 = found[0] / 2u
 let i_final = found[1] / r1
 let i_20 = found[2] / r1
 let i_expected = 8.617e-5 * ($temp + 273.15) * ln(8) / r1
-let settle_error_pct = 100 * abs(i_20 - i_final) / i_final
 let final_error_pct = 100 * (i_final - i_expected) / i_expected
 let startup_current_ua = 1e6 * abs(found[3])
 let supply_current_ua = 1e6 * abs(found[6])
-let startup_time_us = 1e6 * (found[7] - 1.5u)
 let core_current_ua = 1e6 * i_final
 let r1_kohm = r1 / 1000
 let vptat_mv = 1000 * found[4]
@@ -99,13 +98,24 @@ let vbe_mv = 1000 * found[5]
 echo "core_current_ua = $&core_current_ua"
 echo "r1_kohm = $&r1_kohm"
 echo "final_vs_expected_pct = $&final_error_pct"
+
+* A core that never starts gives no crossing for reached, and settles far from its final value.
+* When the operating point itself is the dead state, the expected current stands in for the final value, so a dead
+* core still reads about 100 %.
 if abs(final_error_pct) < 25
+  let settle_error_pct = 100 * abs(i_20 - i_final) / i_final
   echo "settle_error_pct = $&settle_error_pct"
-  echo "startup_time_us = $&startup_time_us"
+  if found[7] > 0
+    let startup_time_us = 1e6 * (found[7] - 1.5u)
+    echo "startup_time_us = $&startup_time_us"
+  end
   echo "startup_current_ua = $&startup_current_ua"
   echo "supply_current_ua = $&supply_current_ua"
   echo "vptat_mv = $&vptat_mv"
   echo "vbe_mv = $&vbe_mv"
+else
+  let settle_error_pct = 100 * abs(i_20 - i_expected) / i_expected
+  echo "settle_error_pct = $&settle_error_pct"
 end
 .endc
 .end
