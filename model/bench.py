@@ -67,6 +67,11 @@ def sweep_columns(path):
 def frontend_sweep(includes, folder):
     """VPTAT and VBE from -40 to 125 degC in 1 degC steps at the three supplies."""
     run_deck(ROOT / "model/frontend.sp", includes, folder, "frontend_sweep")
+    return read_sweep(folder)
+
+
+def read_sweep(folder):
+    """The front end from the wrdata files that model/frontend.sp left in folder."""
     vptat, vbe = {}, {}
     temperatures = None
     for index, supply in enumerate(model.SUPPLIES):
