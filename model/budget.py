@@ -24,15 +24,21 @@ def load(path):
     return data, frontend, model.Converter(array, comparator, data["reference"])
 
 
-def continuous_readings(frontend, supply, temperatures, offset=0.0):
+def continuous_readings(frontend, supply, temperatures, offset=0.0, weight=model.READOUT_WEIGHT):
     """Readings after trim with codes taken as exact fractions of VREF, offset (V) added to both inputs."""
 
     def mu(at_supply, temperature):
         vptat, vbe = frontend.at(at_supply, temperature)
-        return (vptat + offset) / (vptat + vbe + 2 * offset)
+        return model.ratio(vptat + offset, vbe + offset, weight)
 
     cold, hot = mu(model.TRIM_SUPPLY, model.TRIM_COLD), mu(model.TRIM_SUPPLY, model.TRIM_HOT)
-    return model.TRIM_COLD + (mu(supply, temperatures) - cold) * (model.TRIM_HOT - model.TRIM_COLD) / (hot - cold)
+    return model.trimmed(mu(supply, temperatures), cold, hot)
+
+
+def curvature(frontend, weight=model.READOUT_WEIGHT):
+    """Largest error after trim at the trim supply, from exact voltages, so without quantisation or noise."""
+    t = model.reading_temperatures()
+    return float(np.max(np.abs(continuous_readings(frontend, model.TRIM_SUPPLY, t, weight=weight) - t)))
 
 
 def largest(differences):
@@ -43,10 +49,11 @@ def degc_per_lsb(frontend, reference):
     """Reading change for one LSB on D_PTAT and on D_VBE, the larger over the range at 1.2 V."""
     t = frontend.temperatures
     vptat, vbe = frontend.vptat[model.TRIM_SUPPLY], frontend.vbe[model.TRIM_SUPPLY]
-    mu = vptat / (vptat + vbe)
+    weight = model.READOUT_WEIGHT
+    mu = model.ratio(vptat, vbe, weight)
     slope = (mu[-1] - mu[0]) / (t[-1] - t[0])
-    lsb = reference / model.CODES
-    return float(np.max(vbe * lsb / (vptat + vbe) ** 2 / slope)), float(np.max(vptat * lsb / (vptat + vbe) ** 2 / slope))
+    per_lsb = weight * reference / model.CODES / (vbe + weight * vptat) ** 2 / slope
+    return float(np.max(vbe * per_lsb)), float(np.max(vptat * per_lsb))
 
 
 def dac_nonlinearity(array):
@@ -75,7 +82,7 @@ def corner_shares(data, frontend, converter):
         "noise_3sigma_degc": 3 * converter.comparator.low_noise_noise / converter.array.attenuation / lsb * worst_lsb,
         "comparator_offset_degc": largest(shifted[s] - exact[s] for s in supplies),
         "dac_degc": dac_nonlinearity(converter.array) * worst_lsb,
-        "curvature_degc": float(np.max(np.abs(exact[model.TRIM_SUPPLY] - t))),
+        "curvature_degc": curvature(frontend),
         "supply_degc": largest(exact[s] - exact[model.TRIM_SUPPLY] for s in supplies),
         "dac_nonlinearity_lsb": dac_nonlinearity(converter.array),
         "degc_per_lsb_ptat": ptat_lsb,
@@ -115,17 +122,16 @@ def offset_before_trim(samples, threshold):
     _, frontend, converter = samples[0]
     offset = threshold / converter.array.attenuation
     vptat, vbe = frontend.at(model.TRIM_SUPPLY, 27.0)
-    cold, hot = (np.divide(*pair) for pair in
-                 ((v, v + b) for v, b in (frontend.at(model.TRIM_SUPPLY, model.TRIM_COLD),
-                                          frontend.at(model.TRIM_SUPPLY, model.TRIM_HOT))))
+    cold, hot = (model.ratio(*frontend.at(model.TRIM_SUPPLY, temperature))
+                 for temperature in (model.TRIM_COLD, model.TRIM_HOT))
     slope = (hot - cold) / (model.TRIM_HOT - model.TRIM_COLD)
-    return float(abs((vptat + offset) / (vptat + vbe + 2 * offset) - vptat / (vptat + vbe)) / slope)
+    return float(abs(model.ratio(vptat + offset, vbe + offset) - model.ratio(vptat, vbe)) / slope)
 
 
 def offset_after_trim(samples, threshold):
     _, frontend, converter = samples[0]
     offset = threshold / converter.array.attenuation
-    t = np.linspace(model.TRIM_COLD, model.TRIM_HOT, 1651)
+    t = model.reading_temperatures()
     return largest(continuous_readings(frontend, supply, t, offset) - continuous_readings(frontend, supply, t)
                    for supply in frontend.supplies)
 
@@ -138,6 +144,7 @@ def main(argv=None):
     if not paths:
         print(f"budget: no model_inputs.json under {args.runs}", file=sys.stderr)
         return 1
+    print(f"readout weight a = {model.READOUT_WEIGHT}")
     samples = []
     for path in paths:
         data, frontend, converter = load(path)

@@ -52,6 +52,7 @@ def main(argv=None):
     if not corners:
         print(f"records: no corner's model_inputs.json under {args.runs}", file=sys.stderr)
         return 1
+    print(f"readout weight a = {model.READOUT_WEIGHT}")
     for path, data, frontend, converter in corners:
         corner = data["corner"]
         for name, value in linearity(converter).items():

@@ -17,6 +17,10 @@ TRIM_PAIRS = 16
 SUPPLIES = (1.08, 1.2, 1.32)
 # the readings are taken every 0.1 degC, finer than one code (about 0.4 degC)
 READING_STEP = 0.1
+# The host's weight on D_PTAT, one constant for every part. It is the minimiser of the largest error after trim at
+# tt and 1.2 V on the recorded typical front end, not the weight of the flattest denominator (design note Readout
+# weight).
+READOUT_WEIGHT = 0.87
 
 
 @dataclass
@@ -99,10 +103,20 @@ class FrontEnd:
         return self._vptat[supply](temperature), self._vbe[supply](temperature)
 
 
-def ratio(ptat_codes, vbe_codes):
-    """mu = D_PTAT / (D_PTAT + D_VBE)"""
-    ptat_codes = np.asarray(ptat_codes, dtype=float)
-    return ptat_codes / (ptat_codes + np.asarray(vbe_codes, dtype=float))
+def ratio(ptat_codes, vbe_codes, weight=READOUT_WEIGHT):
+    """mu = a D_PTAT / (D_VBE + a D_PTAT)"""
+    weighted = weight * np.asarray(ptat_codes, dtype=float)
+    return weighted / (np.asarray(vbe_codes, dtype=float) + weighted)
+
+
+def reading_temperatures():
+    count = int(round((TRIM_HOT - TRIM_COLD) / READING_STEP)) + 1
+    return np.linspace(TRIM_COLD, TRIM_HOT, count)
+
+
+def trimmed(mu, cold, hot):
+    """Temperature from mu on the line through the two trim points"""
+    return TRIM_COLD + (mu - cold) * (TRIM_HOT - TRIM_COLD) / (hot - cold)
 
 
 def pair(converter, frontend, supply, temperature, rng):
@@ -120,27 +134,26 @@ class Reading:
     errors: dict
 
 
-def trim_point(converter, frontend, temperature, rng):
+def trim_point(converter, frontend, temperature, rng, weight=READOUT_WEIGHT):
     """mu at a trim temperature, averaged over 16 pairs at the trim supply"""
     temperatures = np.full(TRIM_PAIRS, temperature)
     ptat, vbe = pair(converter, frontend, TRIM_SUPPLY, temperatures, rng)
-    return float(np.mean(ratio(ptat, vbe)))
+    return float(np.mean(ratio(ptat, vbe, weight)))
 
 
-def temperature_error(converter, frontend, seed=0):
+def temperature_error(converter, frontend, seed=0, weight=READOUT_WEIGHT):
     """Largest error after the two-point trim over -40 to 125 degC at every supply, each reading one pair."""
     rng = np.random.default_rng(seed)
-    cold = trim_point(converter, frontend, TRIM_COLD, rng)
-    hot = trim_point(converter, frontend, TRIM_HOT, rng)
+    cold = trim_point(converter, frontend, TRIM_COLD, rng, weight)
+    hot = trim_point(converter, frontend, TRIM_HOT, rng, weight)
     if hot <= cold:
         raise ValueError(f"mu does not rise with temperature ({cold:.5f} at -40 degC, {hot:.5f} at 125 degC)")
 
-    count = int(round((TRIM_HOT - TRIM_COLD) / READING_STEP)) + 1
-    temperatures = np.linspace(TRIM_COLD, TRIM_HOT, count)
+    temperatures = reading_temperatures()
     ptat_codes, vbe_codes, errors = {}, {}, {}
     for supply in frontend.supplies:
         ptat, vbe = pair(converter, frontend, supply, temperatures, rng)
-        reading = TRIM_COLD + (ratio(ptat, vbe) - cold) * (TRIM_HOT - TRIM_COLD) / (hot - cold)
+        reading = trimmed(ratio(ptat, vbe, weight), cold, hot)
         ptat_codes[supply], vbe_codes[supply], errors[supply] = ptat, vbe, reading - temperatures
     worst = max(float(np.max(np.abs(error))) for error in errors.values())
     return Reading(worst, temperatures, frontend.supplies, ptat_codes, vbe_codes, errors)
