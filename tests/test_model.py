@@ -8,10 +8,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
+import budget  # noqa: E402
+import frontend_case  # noqa: E402
+import readout_weight  # noqa: E402
 import saftemp_model as model  # noqa: E402
 from frontend_start import BenchError  # noqa: E402
 
 LSB = 1.0 / 1024
+TYPICAL = ROOT / "tests/cases/model/frontend_tt.csv"
 
 
 def ideal_frontend(supply_term=0.0):
@@ -19,7 +23,9 @@ def ideal_frontend(supply_term=0.0):
     temperatures = np.arange(-40.0, 126.0, 5.0)
     vptat = {supply: 0.5164 * (temperatures + 273.15) / 300.15 + supply_term * (supply - 1.2)
              for supply in model.SUPPLIES}
-    vbe = {supply: 0.7040 - 1.8e-3 * (temperatures - 27) for supply in model.SUPPLIES}
+    # VBE falls as fast as the weighted VPTAT rises, so mu is a straight line and only the codes are left
+    slope = model.READOUT_WEIGHT * 0.5164 / 300.15
+    vbe = {supply: 0.7040 - slope * (temperatures - 27) for supply in model.SUPPLIES}
     return model.FrontEnd(temperatures, vptat, vbe)
 
 
@@ -116,6 +122,33 @@ def test_a_falling_ratio_fails():
     swapped = model.FrontEnd(frontend.temperatures, frontend.vbe, frontend.vptat)
     with pytest.raises(ValueError):
         model.temperature_error(ideal_converter(), swapped)
+
+
+# readout weight
+
+def test_weighted_ratio():
+    assert model.ratio(500, 700, weight=1.0) == pytest.approx(500 / 1200)
+    assert model.ratio(500, 700, weight=0.5) == pytest.approx(250 / 950)
+    assert model.ratio(500, 700) == pytest.approx(model.READOUT_WEIGHT * 500 / (700 + model.READOUT_WEIGHT * 500))
+
+
+def test_weight_takes_the_curvature_out_of_the_typical_front_end():
+    frontend = frontend_case.read(TYPICAL)
+    assert budget.curvature(frontend) <= 0.3
+    assert budget.curvature(frontend, weight=1.0) > 0.3
+
+
+def test_weight_is_the_scan_minimiser():
+    rows = readout_weight.scan(frontend_case.read(TYPICAL), readout_weight.weights())
+    assert readout_weight.best(rows, 1)[0] == pytest.approx(model.READOUT_WEIGHT)
+
+
+def test_typical_case_reads_back():
+    frontend = frontend_case.read(TYPICAL)
+    assert frontend.supplies == list(model.SUPPLIES)
+    assert frontend.temperatures[0] == model.TRIM_COLD and frontend.temperatures[-1] == model.TRIM_HOT
+    vptat, vbe = frontend.at(model.TRIM_SUPPLY, 27.0)
+    assert vptat == pytest.approx(0.51641, abs=1e-5) and vbe == pytest.approx(0.70403, abs=1e-5)
 
 
 # simulator output
