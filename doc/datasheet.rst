@@ -8,10 +8,13 @@ the 1.0 V bench reference with a binary cap_cmim DAC. The SAR's comparator is a 
 SR latch. Its first five decisions of a conversion run in fast mode, where the integration nodes carry only their
 parasitics, and its last six in low-noise mode, where cap_cmim is switched onto those nodes.
 
-A conversion pair gives D_PTAT and D_VBE. The host forms mu = D_PTAT / (D_PTAT + D_VBE), which does not depend on the
-reference, and maps it to temperature with a two-point trim at -40 and 125 degC and 1.2 V, each point averaged over
-16 pairs. For example, at tt, 1.2 V and 27 degC the whole-sensor run gave D_PTAT = 529 and D_VBE = 721, so
-mu = 0.423.
+A conversion pair gives D_PTAT and D_VBE. The host forms mu = a D_PTAT / (D_VBE + a D_PTAT) with a = 0.87 for every
+part, which does not depend on the reference, and maps it to temperature with a two-point trim at -40 and 125 degC and
+1.2 V, each point averaged over 16 pairs. For example, at tt, 1.2 V and 27 degC the whole-sensor run gave D_PTAT = 529
+and D_VBE = 721, so mu = 0.390. The weight a is the value that gives the model's smallest error after trim at tt and
+1.2 V, read without quantisation on the recorded typical front end. There the plain ratio (a = 1) leaves 1.30 degC of
+curvature and a = 0.87 leaves 0.21 degC (model, design note Readout weight). The weight that keeps the denominator
+flattest (about 0.66) reads worse than the plain ratio, because D_PTAT itself bends upward with temperature.
 
 Ports
 -----
@@ -201,6 +204,8 @@ The noise of the low-noise mode is an estimate, from the integration charge and 
 ngspice's devices are silent in a transient. A stretch row gates nothing. A row listed as an open item is still run
 and printed, and it is either pending or missed.
 
+The sensor's run read the plain ratio (a = 1), so its three temp_error rows predate the weight.
+
 Sensor
 ~~~~~~
 
@@ -249,9 +254,9 @@ Temperature error and codes
 
    D_PTAT (solid) and D_VBE (dashed) against temperature at each corner and supply, from the model and the same run.
 
-The error is largest in the middle of the range, where the curvature of the ratio is left after a trim at both ends,
-and the curves step by one code, about 0.4 degC, along the way. At fast_cold the supply moves the reading most, and
-the 1.08 V curve falls below the others above 80 degC.
+The run behind both plots read the plain ratio (a = 1). Its error is largest in the middle of the range, where the
+curvature of that ratio is left after a trim at both ends, and the curves step by one code, about 0.4 degC, along the
+way. At fast_cold the supply moves the reading most, and the 1.08 V curve falls below the others above 80 degC.
 
 Layout
 ------

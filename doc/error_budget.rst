@@ -1,18 +1,26 @@
 Error budget
 ============
 
-The sensor reads temperature from mu = D_PTAT / (D_PTAT + D_VBE) after a two-point trim at -40 and 125 degC and 1.2 V,
-each trim point averaged over 16 pairs. The specification asks for 3.0 degC after trim from -40 to 125 degC and 1.08
-to 1.32 V, at every corner and on every mismatch sample. One LSB (0.98 mV) is worth up to 0.44 degC on D_PTAT and 0.33
-degC on D_VBE (model, slow_cold), so the budget below is in degC after trim, and the offsets are also given before
-trim, where they set the range that the trim must cover.
+The sensor reads temperature from mu = a D_PTAT / (D_VBE + a D_PTAT) after a two-point trim at -40 and 125 degC and
+1.2 V, each trim point averaged over 16 pairs. The specification asks for 3.0 degC after trim from -40 to 125 degC and
+1.08 to 1.32 V, at every corner and on every mismatch sample. One LSB (0.98 mV) is worth up to 0.44 degC on D_PTAT and
+0.33 degC on D_VBE (model, slow_cold), so the budget below is in degC after trim, and the offsets are also given
+before trim, where they set the range that the trim must cover.
+
+The weight a = 0.87 is one constant for every part, and the model, its trim, the budget and the records all use it.
+It is the value that gives the model's smallest error after trim at tt and 1.2 V, read without quantisation on the
+recorded typical front end. On that front end the plain ratio (a = 1) leaves 1.30 degC of curvature, a = 0.87 leaves
+0.21 degC, and the weight of the flattest denominator (a = 0.66) leaves 2.18 degC, because D_PTAT itself bends upward
+with temperature (model, design note Readout weight).
 
 The figures come from the Python model (``model/``), run on block simulations at the same corner or mismatch sample
 (``model/bench.py``) in the local ``signoff run signoff/saftemp.toml`` of 2026-12-25 on commit 3323842, unless a line
-names a testbench of its own. ``make error-budget`` prints the model's lines from the block figures that this run
-saved (``model/budget.py``), and ``make model-records`` prints the code linearity and the error against temperature at
-each supply (``model/records.py``, recorded in the document Model records). A line is the largest change that its
-source alone makes to a reading, over the temperature range and the supplies, at the worst corner.
+names a testbench of its own. That run read the plain ratio (a = 1), so the degC figures below and the worth of an LSB
+above predate the weight, and the next sign-off run will replace them. ``make error-budget`` prints the model's lines
+from the block figures that this run saved (``model/budget.py``), and ``make model-records`` prints the code linearity
+and the error against temperature at each supply (``model/records.py``, recorded in the document Model records). A
+line is the largest change that its source alone makes to a reading, over the temperature range and the supplies, at
+the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +59,10 @@ source alone makes to a reading, over the temperature range and the supplies, at
      - Before trim, VBE spreads by 2.2 mV sigma, 0.73 degC (model on the schematic front end).
      - As above.
    * - Curvature
-     - 1.74 degC (slow corners)
-     - Error of mu at 1.2 V from exact voltages after trim: 1.30 degC at tt, 0.52 degC at fast_cold (model on the
-       schematic front end).
+     - 1.74 degC (slow corners, plain ratio)
+     - Error of mu at 1.2 V from exact voltages after trim, with the plain ratio: 1.30 degC at tt, 0.52 degC at
+       fast_cold (model on the schematic front end). With a = 0.87 it is 0.21 degC at tt on the recorded typical
+       front end (model).
      - The sweep's 1 degC points joined by a cubic spline, read every 0.1 degC.
    * - Supply, 1.08 to 1.32 V
      - 0.95 degC (fast_cold)

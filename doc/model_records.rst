@@ -4,7 +4,8 @@ Model records
 These records are longer than CI needs. ``make model-records`` prints them from the block figures that the model bench
 saved at each corner, here those of the local ``signoff run signoff/saftemp.toml`` of 2026-12-25 on commit 3323842.
 They are model figures on the schematic front end and array and the extracted comparator, without mismatch. The error
-tables carry the comparator noise with the bench's fixed seed, and the linearity is taken without it.
+tables carry the comparator noise with the bench's fixed seed, and the linearity is taken without it. The error tables
+were printed with the plain ratio (a = 1), before the weight a = 0.87, and the next sign-off run will replace them.
 
 The linearity comes from a noise-free sweep of the input over the whole range in 0.01 LSB steps. The offset is that
 of the first code edge, which the comparator's low-noise threshold sets, and the INL is taken against the line

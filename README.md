@@ -2,10 +2,12 @@
 
 saftemp is a BJT hotspot temperature sensor for IHP SG13G2, placed beside processor cores and run from the 1.2 V core
 rail (1.08 to 1.32 V). A PTAT core biases a third npn13G2 and a scaled PTAT resistor, and a 10-bit SAR converts the
-two voltages in turn against the 1.0 V bench reference. The host forms mu = D_PTAT / (D_PTAT + D_VBE), which does not
-depend on the reference, and maps it to temperature with a two-point trim. The SAR's comparator is a dual-mode
-StrongARM latch: its early decisions run in fast mode, and its last ones in low-noise mode with cap_cmim switched onto
-the integration nodes.
+two voltages in turn against the 1.0 V bench reference. The host forms mu = a D_PTAT / (D_VBE + a D_PTAT) with the
+same weight a = 0.87 for every part, which does not depend on the reference, and maps it to temperature with a
+two-point trim. The weight is the value that gives the model's smallest error after trim at tt and 1.2 V on the
+recorded typical front end (design note Readout weight). The SAR's comparator is a dual-mode StrongARM latch: its
+early decisions run in fast mode, and its last ones in low-noise mode with cap_cmim switched onto the integration
+nodes.
 
 ```
  VDD ──┬──────────────┬─────────────────────────────────────┐            VREF (1.0 V)
@@ -26,7 +28,8 @@ The figures below come from one local `signoff run` of `signoff/saftemp.toml` on
 (SIGNOFF OPEN, with the sampling row open). They are ngspice simulations with the kit's corner models and estimated
 wire loads: the comparator is its extracted layout, and every other block is its schematic. Each row is the worst
 over the corners tt, slow_hot, slow_cold and fast_cold unless a corner is named. The
-[datasheet](doc/datasheet.rst) lists every row of the sign-off configurations with its corner, netlist and run.
+[datasheet](doc/datasheet.rst) lists every row of the sign-off configurations with its corner, netlist and run. That
+run read the plain ratio (a = 1), so the two temperature-error rows below predate the weight.
 
 | row | limit | result | where | source |
 |---|---|---|---|---|
@@ -60,9 +63,11 @@ The temperature error comes from the Python model in `model/`. At each corner an
 the front end's schematic from -40 to 125 degC at 1.08, 1.2 and 1.32 V, measures the array's ten bit weights, bisects
 the extracted comparator's threshold in each mode, and at the corners takes the noise estimates of both modes and
 runs a whole-sensor pair of its own to compare codes. The model then repeats the controller's search decision by
-decision, trims at -40 and 125 degC and reads every 0.1 degC. The curvature left after the trim (up to 1.74 degC at
-the slow corners) and the supply (up to 0.95 degC at fast_cold) are its largest shares. The document Error budget
-gives each source and the reason for five fast and six low-noise decisions.
+decision, trims at -40 and 125 degC and reads every 0.1 degC. With the plain ratio, the curvature left after the
+trim (up to 1.74 degC at the slow corners) and the supply (up to 0.95 degC at fast_cold) were its largest shares. The
+weight brings the curvature at tt from 1.30 to 0.21 degC (model, without quantisation, on the typical front end
+recorded on commit 13e15d1). The document Error budget gives each source and the reason for five fast and six
+low-noise decisions.
 
 ## Set-up
 
