@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # the controller's stand-ins (tie cells, buffers) are kit cells that no block of ours uses
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+# the deck leaves out a figure whose measures failed, and its row then fails for want of it
+REQUIRED = ["sampled_error_lsb", "hold_drift_mv", "plate_error_lsb"]
 
 
 def codes(nodes, reference):
@@ -33,8 +35,12 @@ def main():
     title, body = split(ROOT / "benches/sampling.sp")
     text = simulate(deck(title, body, [*includes, KIT_CELLS, folder / "start.spice"], folder, "sampling"), folder)
     figures = FIGURE.findall(text)
-    if not any(name == "sampled_error_lsb" for name, _ in figures):
-        raise BenchError("the sampling deck printed no sampled error")
+    if not figures:
+        raise BenchError("the sampling deck printed no figure")
+    printed = {name for name, _ in figures}
+    for name in REQUIRED:
+        if name not in printed:
+            print(f"sampling: a measure behind {name} failed, so it is not printed", file=sys.stderr)
     print(f"code_ptat = {ptat}")
     print(f"code_vbe = {vbe}")
     for name, value in figures:

@@ -1,4 +1,4 @@
-saftemp sampling path: preset from the other channel's code, tracking and the sampled charge
+saftemp sampling path: preset from the other channel's code, tracking, and the charge held to the last decision
 * benches/sampling.py puts the corner's models, the cells, the front end's starting point and the channel codes
 * ahead of this body.
 * KLU: with Sparse 1.3 the operating point failed for some preset codes (804 at slow_cold, for one).
@@ -33,10 +33,15 @@ Xmode_low ln vdd 0 sg13g2_tielo
 .nodeset v(top)={vref/2} v(vcm)={vref/2}
 
 * controller outputs
-* Three conversions of 16 cycles at 10 MHz: VBE (from a settled start), VPTAT preset from the VBE code, and VBE
-* preset from the VPTAT code. Each starts at the rising edge of its cycle 0 (0, 1.6 and 3.2 us). After the sampling
-* instant the plates go to mid-scale as in the controller, then to the channel's own code and 16 codes below it,
-* which give the held charge and the array's attenuation, and back to the channel's code for the rest.
+* Three conversions, each stretched from the controller's 16 cycles at 10 MHz to 1.8 us: VBE (from a settled start),
+* VPTAT preset from the VBE code, and VBE preset from the VPTAT code. Each starts at the rising edge of its cycle 0
+* (0, 1.8 and 3.6 us), with the controller's preset, boost, track and sampling times. After the sampling instant the
+* plates go to mid-scale as in the controller, then to the channel's own code, which they hold until the last
+* decision's time (sampling instant + 1148 ns). Only then do they step 16 codes lower for the array's attenuation,
+* and come back to the channel's code until the next conversion.
+.param period=1.8u
+.csparam period_cs = {period}
+
 .subckt control_line OUT VDD VSS v0=0 t1=1 v1=0 t2=2 v2=0 t3=3 v3=0 t4=4 v4=0 t5=5 v5=0 t6=6 v6=0
 + t7=7 v7=0 t8=8 v8=0 t9=9 v9=0 t10=10 v10=0 t11=11 v11=0 t12=12 v12=0 t13=13 v13=0
 Vline line_source 0 pwl(0 {v0} {t1} {v0} {t1+100p} {v1} {t2} {v1} {t2+100p} {v2} {t3} {v2} {t3+100p} {v3}
@@ -51,20 +56,20 @@ Xdriver OUT line VDD VSS sg13g2_buf_2
 Xline OUT VDD VSS control_line
 + v0={vdd*bit(code_vbe, weight)}
 + t1=500n v1={vdd*bit(512, weight)} t2=600n v2={vdd*bit(code_vbe, weight)}
-+ t3=700n v3={vdd*bit(code_vbe - 16, weight)} t4=800n v4={vdd*bit(code_vbe, weight)}
-+ t5=1600n v5={vdd*bit(code_ptat, weight)} t6=2100n v6={vdd*bit(512, weight)}
-+ t7=2200n v7={vdd*bit(code_ptat, weight)} t8=2300n v8={vdd*bit(code_ptat - 16, weight)}
-+ t9=2400n v9={vdd*bit(code_ptat, weight)} t10=3200n v10={vdd*bit(code_vbe, weight)}
-+ t11=3700n v11={vdd*bit(512, weight)} t12=3800n v12={vdd*bit(code_vbe, weight)}
-+ t13=3900n v13={vdd*bit(code_vbe - 16, weight)}
++ t3={period} v3={vdd*bit(code_ptat, weight)} t4={period+500n} v4={vdd*bit(512, weight)}
++ t5={period+600n} v5={vdd*bit(code_ptat, weight)} t6={period+1600n} v6={vdd*bit(code_ptat - 16, weight)}
++ t7={period+1700n} v7={vdd*bit(code_ptat, weight)} t8={2*period} v8={vdd*bit(code_vbe, weight)}
++ t9={2*period+500n} v9={vdd*bit(512, weight)} t10={2*period+600n} v10={vdd*bit(code_vbe, weight)}
++ t11={2*period+1600n} v11={vdd*bit(code_vbe - 16, weight)} t12={2*period+1700n} v12={vdd*bit(code_vbe, weight)}
 .ends code_line
 
-Xsel sel vdd 0 control_line v0=0 t1=1600n v1={vdd} t2=3200n v2=0
-Xtop_sample top_sample vdd 0 control_line v0={vdd} t1=450n v1=0 t2=1600n v2={vdd} t3=2050n v3=0 t4=3200n v4={vdd}
-+ t5=3650n v5=0
-Xboost boost vdd 0 control_line v0=0 t1=1600n v1={vdd} t2=1650n v2=0 t3=3200n v3={vdd} t4=3250n v4=0
-Xtrack track vdd 0 control_line v0={vdd} t1=500n v1=0 t2=1650n v2={vdd} t3=2100n v3=0 t4=3250n v4={vdd}
-+ t5=3700n v5=0
+Xsel sel vdd 0 control_line v0=0 t1={period} v1={vdd} t2={2*period} v2=0
+Xtop_sample top_sample vdd 0 control_line v0={vdd} t1=450n v1=0 t2={period} v2={vdd} t3={period+450n} v3=0
++ t4={2*period} v4={vdd} t5={2*period+450n} v5=0
+Xboost boost vdd 0 control_line v0=0 t1={period} v1={vdd} t2={period+50n} v2=0 t3={2*period} v3={vdd}
++ t4={2*period+50n} v4=0
+Xtrack track vdd 0 control_line v0={vdd} t1=500n v1=0 t2={period+50n} v2={vdd} t3={period+500n} v3=0
++ t4={2*period+50n} v4={vdd} t5={2*period+500n} v5=0
 Xcode0 dac0 vdd 0 code_line weight=1
 Xcode1 dac1 vdd 0 code_line weight=2
 Xcode2 dac2 vdd 0 code_line weight=4
@@ -79,22 +84,32 @@ Xcode9 dac9 vdd 0 code_line weight=512
 .control
 save v(vptat) v(vbe) v(vin) v(top) v(vcm) v(vref) v(sel) v(top_sample) v(boost) v(track) i(vsupply) i(vreference)
 
-tran 1n 4u
+let finish = 2*period_cs + 1.8u
+tran 1n $&finish
 let offset = v(top) - v(vcm)
 
-* VPTAT after VBE (start 1.6 us), then VBE after VPTAT (3.2 us)
+* Every measure starts from this value, which no node reaches, because a failed meas keeps the old one.
+let missing = 1e30
+
+* VPTAT after VBE (second conversion), then VBE after VPTAT (third)
 let starts = vector(2)
-let starts[0] = 1.6u
-let starts[1] = 3.2u
+let starts[0] = period_cs
+let starts[1] = 2*period_cs
 let codes = vector(2)
 let codes[0] = code_ptat_cs
 let codes[1] = code_vbe_cs
 let errors = vector(2)
+let plate_errors = vector(2)
+let drifts = vector(2)
 let boost_ends = vector(2)
 let sample_ends = vector(2)
+let decision_ends = vector(2)
 let vcm_moves = vector(2)
-let plate_errors = vector(2)
-let good = 1
+let held_good = vector(2)
+let plate_good = vector(2)
+let drift_good = vector(2)
+let top_good = vector(2)
+let vcm_good = vector(2)
 let j = 0
 while j lt 2
   let start = starts[j]
@@ -102,76 +117,137 @@ while j lt 2
   let boost_end = start + 50n
   let sampling = start + 450n
   let at_code = start + 690n
-  let at_step = start + 790n
-  let unloaded = -1
-  let input = -1
-  let top_boost = 1e3
-  let vcm_boost = -1
-  let vcm_sampling = -1
-  let top_sampling = 1e3
-  let top_code = 1e3
-  let top_step = 1e3
-  let reference = -1
+  let decision = sampling + 1148n
+  let before_decision = decision - 50n
+  let stepped = start + 1690n
+  let unloaded = missing
+  let input = missing
+  let reference = missing
+  let top_boost = missing
+  let top_sampling = missing
+  let top_code = missing
+  let top_before = missing
+  let top_decision = missing
+  let top_step = missing
+  let vcm_boost = missing
+  let vcm_sampling = missing
   if j = 0
     meas tran unloaded find v(vptat) at=$&idle
   else
     meas tran unloaded find v(vbe) at=$&idle
   end
   meas tran input find v(vin) at=$&sampling
+  meas tran reference find v(vref) at=$&decision
   meas tran top_boost find offset at=$&boost_end
-  meas tran vcm_boost find v(vcm) at=$&boost_end
-  meas tran vcm_sampling find v(vcm) at=$&sampling
   meas tran top_sampling find offset at=$&sampling
   meas tran top_code find offset at=$&at_code
-  meas tran top_step find offset at=$&at_step
-  meas tran reference find v(vref) at=$&at_code
-  if unloaded lt 0.2 or input lt 0.2 or reference lt 0.5 or vcm_boost lt 0.2 or vcm_sampling lt 0.2
-    let good = 0
+  meas tran top_before find offset at=$&before_decision
+  meas tran top_decision find offset at=$&decision
+  meas tran top_step find offset at=$&stepped
+  meas tran vcm_boost find v(vcm) at=$&boost_end
+  meas tran vcm_sampling find v(vcm) at=$&sampling
+
+  * A running front end, reference and VCM; TOP within 1 V of VCM
+  let source_good = unloaded gt 0.2 and unloaded lt 1 and input gt 0.2 and input lt 1
+  let reference_good = reference gt 0.5 and reference lt 2
+  let tops_good = abs(top_code) lt 1 and abs(top_decision) lt 1 and abs(top_before) lt 1 and abs(top_step) lt 1
+  let boost_good = abs(top_boost) lt 1 and vcm_boost gt 0.2 and vcm_boost lt 1
+  let sampling_good = abs(top_sampling) lt 1 and vcm_sampling gt 0.2 and vcm_sampling lt 1
+
+  if source_good and reference_good
+    let plate_errors[j] = (input - unloaded)*1024/reference
+    let plate_good[j] = 1
   end
-  if abs(top_boost) gt 1 or abs(top_sampling) gt 1
-    let good = 0
-  end
-  if abs(top_code) gt 1 or abs(top_step) gt 1
-    let good = 0
+  if tops_good
+    let drifts[j] = 1000*(top_decision - top_code)
+    let drift_good[j] = 1
   end
 
-  * held charge as an input: the plates at the channel's code, then 16 codes lower
-  let step = 16*reference/1024
-  let attenuation = step/(top_code - top_step)
-  let held = codes[j]*reference/1024 - attenuation*top_code
-  if attenuation lt 0.9 or attenuation gt 1.2
-    let good = 0
+  * Held charge as an input, with the array's attenuation from the 16-code step. TOP keeps drifting through the
+  * 90 ns that the step takes to settle (about 2 mV at fast_hot), so the stepped reading is taken against the
+  * held level carried forward at the drift rate of the 50 ns before the last decision.
+  if source_good and reference_good and tops_good
+    let rate = (top_decision - top_before)/(decision - before_decision)
+    let carried = top_decision + rate*(stepped - decision)
+    let attenuation = (16*reference/1024)/(carried - top_step)
+    let held = codes[j]*reference/1024 - attenuation*top_decision
+    if attenuation gt 0.9 and attenuation lt 1.2
+      let errors[j] = (held - unloaded)*1024/reference
+      let held_good[j] = 1
+    end
   end
-  let errors[j] = (held - unloaded)*1024/reference
-  let plate_errors[j] = (input - unloaded)*1024/reference
-  let boost_ends[j] = 1000*top_boost
-  let sample_ends[j] = 1000*top_sampling
-  let vcm_moves[j] = 1000*(vcm_sampling - vcm_boost)
+  if boost_good and sampling_good and tops_good
+    let boost_ends[j] = 1000*top_boost
+    let sample_ends[j] = 1000*top_sampling
+    let decision_ends[j] = 1000*top_decision
+    let top_good[j] = 1
+  end
+  if boost_good and sampling_good
+    let vcm_moves[j] = 1000*(vcm_sampling - vcm_boost)
+    let vcm_good[j] = 1
+  end
   let j = j + 1
 end
 
-if good = 1
+* Each figure is printed only where every measure behind it held
+if held_good[0] and held_good[1]
   let sampled_error_lsb = vecmax(abs(errors))
-  let ptat_error_lsb = errors[0]
-  let vbe_error_lsb = errors[1]
-  let ptat_plate_error_lsb = plate_errors[0]
-  let vbe_plate_error_lsb = plate_errors[1]
-  let ptat_top_boost_mv = boost_ends[0]
-  let vbe_top_boost_mv = boost_ends[1]
-  let ptat_top_sampling_mv = sample_ends[0]
-  let vbe_top_sampling_mv = sample_ends[1]
   echo "sampled_error_lsb = $&sampled_error_lsb"
+end
+if held_good[0]
+  let ptat_error_lsb = errors[0]
   echo "ptat_error_lsb = $&ptat_error_lsb"
+end
+if held_good[1]
+  let vbe_error_lsb = errors[1]
   echo "vbe_error_lsb = $&vbe_error_lsb"
+end
+if drift_good[0] and drift_good[1]
+  let hold_drift_mv = vecmax(abs(drifts))
+  echo "hold_drift_mv = $&hold_drift_mv"
+end
+if drift_good[0]
+  let ptat_hold_drift_mv = drifts[0]
+  echo "ptat_hold_drift_mv = $&ptat_hold_drift_mv"
+end
+if drift_good[1]
+  let vbe_hold_drift_mv = drifts[1]
+  echo "vbe_hold_drift_mv = $&vbe_hold_drift_mv"
+end
+if plate_good[0] and plate_good[1]
+  let plate_error_lsb = vecmax(abs(plate_errors))
+  echo "plate_error_lsb = $&plate_error_lsb"
+end
+if plate_good[0]
+  let ptat_plate_error_lsb = plate_errors[0]
   echo "ptat_plate_error_lsb = $&ptat_plate_error_lsb"
+end
+if plate_good[1]
+  let vbe_plate_error_lsb = plate_errors[1]
   echo "vbe_plate_error_lsb = $&vbe_plate_error_lsb"
+end
+if top_good[0]
+  let ptat_top_boost_mv = boost_ends[0]
+  let ptat_top_sampling_mv = sample_ends[0]
+  let ptat_top_decision_mv = decision_ends[0]
   echo "ptat_top_boost_mv = $&ptat_top_boost_mv"
-  echo "vbe_top_boost_mv = $&vbe_top_boost_mv"
   echo "ptat_top_sampling_mv = $&ptat_top_sampling_mv"
+  echo "ptat_top_decision_mv = $&ptat_top_decision_mv"
+end
+if top_good[1]
+  let vbe_top_boost_mv = boost_ends[1]
+  let vbe_top_sampling_mv = sample_ends[1]
+  let vbe_top_decision_mv = decision_ends[1]
+  echo "vbe_top_boost_mv = $&vbe_top_boost_mv"
   echo "vbe_top_sampling_mv = $&vbe_top_sampling_mv"
+  echo "vbe_top_decision_mv = $&vbe_top_decision_mv"
+end
+if vcm_good[0]
   let ptat_vcm_move_mv = vcm_moves[0]
-  let vbe_vcm_move_mv = vcm_moves[1]
   echo "ptat_vcm_move_mv = $&ptat_vcm_move_mv"
+end
+if vcm_good[1]
+  let vbe_vcm_move_mv = vcm_moves[1]
   echo "vbe_vcm_move_mv = $&vbe_vcm_move_mv"
 end
 .endc

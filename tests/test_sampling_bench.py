@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -30,3 +31,24 @@ def test_figures_are_read_from_the_deck_output():
     text = "code_ptat = 1\nsampled_error_lsb = 0.15\nnoise\nptat_error_lsb = -0.2\n"
     assert sampling.FIGURE.findall(text) == [("code_ptat", "1"), ("sampled_error_lsb", "0.15"),
                                               ("ptat_error_lsb", "-0.2")]
+
+
+def test_deck_prints_every_required_figure():
+    deck = (sampling.ROOT / "benches/sampling.sp").read_text()
+    for name in sampling.REQUIRED:
+        assert f'echo "{name} = $&{name}"' in deck
+
+
+def test_rows_of_our_own_read_figures_of_the_deck():
+    rows = tomllib.loads((sampling.ROOT / "signoff/saftemp.toml").read_text())["spec"]
+    figures = {row["figure"] for row in rows if row["figure"].startswith("sampling.")}
+    assert figures == {f"sampling.{name}" for name in sampling.REQUIRED}
+
+
+def test_fast_hot_rows_cover_both_supplies():
+    rows = tomllib.loads((sampling.ROOT / "signoff/saftemp.toml").read_text())["spec"]
+    rows = {row["name"]: row for row in rows}
+    for name in ("hold_drift", "plate_error"):
+        assert rows[name]["corners"] == ["fast_hot"]
+        assert rows[name]["at"] == {"vdd": [1.08, 1.32]}
+    assert "fast_hot" in rows["sampling_error"]["corners"]

@@ -14,10 +14,21 @@ the controller's sequence. `benches/sampling.py` finds the operating point first
 of the unloaded sources at the corner. The deck then runs a VBE conversion from a settled start, a VPTAT conversion
 preset from the VBE code, and a VBE conversion preset from the VPTAT code.
 
-After each sampling instant the plates go to mid-scale, then to the channel's own code and 16 codes below it. The
-charge that the array holds is read as an input from TOP - VCM at the channel's code, with the array's attenuation
-taken from the 16-code step, and compared with the source just before its channel is selected. The row takes the
-larger error of the two channel orders and must stay below 0.25 LSB at slow_cold and slow_hot.
+After each sampling instant the plates go to mid-scale, then to the channel's own code, where they stay until the
+time of the sensor's last decision (sampling instant + 1148 ns). TOP - VCM is read there and turned into an input with
+the array's attenuation, which comes from a 16-code step taken only after that reading. The conversions are stretched
+from 1.6 to 1.8 us to make room for the step, while the preset, boost, track and sampling times of each conversion stay
+the controller's. The held input is compared with the source just before its channel is selected. The row takes the
+larger error of the two channel orders and must stay below 0.25 LSB at slow_cold, slow_hot and fast_hot.
+
+TOP keeps drifting while the step settles (12.6 mV/us at fast_hot), so the stepped reading, 90 ns after the step, is
+compared with the held level carried forward at the drift rate of the last 50 ns before the decision. Without that the
+attenuation read 1.11 instead of 1.03 at fast_hot.
+
+The bench also prints two parts of the error apart. The hold drift is the change of TOP - VCM from 90 ns after the
+plates reach the channel's code to the last decision's time. The plate error is VIN at the sampling instant against
+the unloaded source. Both are judged at fast_hot at 1.08 and 1.32 V, against the leakage budget of the architecture
+(0.5 mV and 0.25 LSB). A figure whose measures failed is left out, so its row fails.
 
 With the real front end in the deck, the operating point at fast_cold first failed in the core's Q1 with a
 timestep too small at the initial point. A nodeset of TOP and VCM at half the reference fixed it.
