@@ -13,7 +13,7 @@ PERIOD = 100e-9
 VCM_DESIGN = 0.6
 # DOUT is read this long after the sampling instant: the code leaves at the next cycle 0, 1.15 us later
 READ_DELAY = 1.175e-6
-# the conversion ends at the rising edge that follows cycle 15, and VCM is read just before it
+# the conversion ends at the rising edge that follows cycle 15, and its comparator clock edges come before that
 LAST_DECISION = 1.15e-6 - 2e-9
 # SEL connects a node to the array at the rising edge of cycle 0, 4.5 cycles before the sampling instant, so the
 # node is read unloaded just before that edge
@@ -21,8 +21,11 @@ UNLOADED = 4.5 * PERIOD + 2e-9
 # Nodes at the sampling instant are read this long before TOP_SAMPLE crosses mid-rail, where the top switch has
 # begun to open and its charge moves TOP and VIN for a fraction of a nanosecond.
 BEFORE_SAMPLING = 1e-9
-# the controller's outputs are compared this long before every clock edge
+# the controller's outputs are compared, and TOP read at the last decision, this long before a clock edge
 BEFORE_EDGE = 3e-9
+# TOP moves by this fraction of a plate step (design note on the array's bit weights, at tt). It takes the residue of
+# the last trial out of TOP - VCM at the last decision, which leaves the drift of the held charge.
+PLATE_TO_TOP = 0.976
 # a running front end keeps both nodes inside this range at every corner; outside it the core has not started
 FRONT_END_RANGE = (0.3, 0.9)
 OUTPUTS = ["sel", "track", "top_sample", "boost", "ln", "cmp_clk", *(f"dac{bit}" for bit in range(10)),
@@ -97,6 +100,47 @@ def code_at(waves, instant, supply):
     return code
 
 
+def dac_code(waves, instant, supply):
+    time = column(waves, "time")
+    code = 0
+    for bit in range(10):
+        if value_at(time, column(waves, f"dac{bit}"), instant) > supply / 2:
+            code |= 1 << bit
+    return code
+
+
+def last_decision(waves, instant, supply):
+    """The last rising comparator clock edge of the conversion sampled at instant."""
+    time = column(waves, "time")
+    edges = crossings(time, column(waves, "cmp_clk"), supply / 2, rising=True)
+    edges = edges[(edges > instant) & (edges < instant + LAST_DECISION)]
+    if not len(edges):
+        raise MeasureError(f"the conversion sampled at {instant:.4g} s has no comparator clock edge")
+    return float(edges[-1])
+
+
+def hold(waves, record, supply, reference):
+    """TOP and VCM at the sampling instant and at the last decision, and the drift of the held charge between them."""
+    time = column(waves, "time")
+    top, vcm = column(waves, "top"), column(waves, "vcm")
+    sampled = record["instant"] - BEFORE_SAMPLING
+
+    # Both are read before the last comparator clock edge. While the comparator evaluates, its kickback holds VCM
+    # several mV low (4.4 mV at slow_cold), which is not drift.
+    decided = last_decision(waves, record["instant"], supply) - BEFORE_EDGE
+    at_sampling = value_at(time, top, sampled) - value_at(time, vcm, sampled)
+    at_decision = value_at(time, top, decided) - value_at(time, vcm, decided)
+    trial = dac_code(waves, decided, supply) * reference / CODES
+    residue = PLATE_TO_TOP * (trial - value_at(time, column(waves, "vin"), sampled))
+    return {
+        "top_sampling_mv": at_sampling * 1e3,
+        "top_decision_mv": at_decision * 1e3,
+        "hold_drift_mv": (at_decision - at_sampling - residue) * 1e3,
+        "vcm_error_mv": (value_at(time, vcm, sampled) - VCM_DESIGN) * 1e3,
+        "vcm_drift_mv": (value_at(time, vcm, decided) - value_at(time, vcm, sampled)) * 1e3,
+    }
+
+
 def conversions(waves, supply, reference):
     """One record for each conversion whose code has left the sensor."""
     time = column(waves, "time")
@@ -112,7 +156,6 @@ def conversions(waves, supply, reference):
             raise MeasureError(f"CH after the conversion sampled at {instant:.4g} s names the other channel")
         voltage = value_at(time, node, instant - UNLOADED)
         sampled = instant - BEFORE_SAMPLING
-        vcm = column(waves, "vcm")
         records.append({
             "instant": instant,
             "channel": "ptat" if is_ptat else "vbe",
@@ -121,9 +164,6 @@ def conversions(waves, supply, reference):
             "ideal": math.floor(CODES * voltage / reference),
             "vin_error_lsb": (value_at(time, column(waves, "vin"), sampled) - voltage) * CODES / reference,
             "node_sag_lsb": (value_at(time, node, sampled) - voltage) * CODES / reference,
-            "top_error_mv": (value_at(time, column(waves, "top"), sampled) - value_at(time, vcm, sampled)) * 1e3,
-            "vcm_error_mv": (value_at(time, vcm, sampled) - VCM_DESIGN) * 1e3,
-            "vcm_drift_mv": (value_at(time, vcm, instant + LAST_DECISION) - value_at(time, vcm, sampled)) * 1e3,
         })
     return records
 
@@ -170,9 +210,6 @@ def figures(waves, supply, reference):
         "ideal_vbe": by_channel["vbe"]["ideal"],
         "vptat_v": by_channel["ptat"]["voltage"],
         "vbe_v": by_channel["vbe"]["voltage"],
-        "top_error_mv": worst([record["top_error_mv"] for record in records]),
-        "vcm_error_mv": worst([record["vcm_error_mv"] for record in records]),
-        "vcm_drift_mv": worst([record["vcm_drift_mv"] for record in records]),
         "valid_pulses": len(crossings(column(waves, "time"), column(waves, "valid"), supply / 2, rising=True)),
     }
     ptat, vbe = result["d_ptat"], result["d_vbe"]
@@ -182,6 +219,16 @@ def figures(waves, supply, reference):
     for channel in ("ptat", "vbe"):
         result[f"vin_error_{channel}_lsb"] = by_channel[channel]["vin_error_lsb"]
         result[f"node_sag_{channel}_lsb"] = by_channel[channel]["node_sag_lsb"]
+
+    # TOP and VCM over the hold of the judged pair. The warm-up conversions are left out, because their presets
+    # come from mid-scale and no later conversion sees such a step.
+    holds = {channel: hold(waves, by_channel[channel], supply, reference) for channel in ("ptat", "vbe")}
+    for channel, figures_of_hold in holds.items():
+        for name in ("top_sampling_mv", "top_decision_mv", "hold_drift_mv"):
+            result[name.replace("_mv", f"_{channel}_mv")] = figures_of_hold[name]
+    result["top_error_mv"] = worst([holds[channel]["top_sampling_mv"] for channel in holds])
+    for name in ("hold_drift_mv", "vcm_error_mv", "vcm_drift_mv"):
+        result[name] = worst([holds[channel][name] for channel in holds])
     return result
 
 

@@ -11,14 +11,18 @@ SUPPLY = 1.2
 REFERENCE = 1.0
 START = 150e-9
 CONVERSION = 1.6e-6
+PERIOD = 100e-9
 
 
 def waveform(codes, vptat=0.52, vbe=0.70, vin_offset=0.0, supply_current=-50e-6, reference_current=-10e-6,
-             pairs=2, vptat_slope=0.0):
-    """A transient of whole pairs: codes[k] leaves at the end of conversion k."""
+             pairs=2, vptat_slope=0.0, top_drift=0.0):
+    """A transient of whole pairs: codes[k] leaves at the end of conversion k.
+
+    TOP follows the plates from the sampling instant on, and drifts by top_drift (V/s) on top of that."""
     time = np.arange(0.0, START + pairs * 2 * CONVERSION + 300e-9, 1e-9)
     waves = {name: np.zeros_like(time) for name in
-             ["top_sample", "sel", "ch", "valid"] + [f"dout{bit}" for bit in range(10)]}
+             ["top_sample", "sel", "ch", "valid", "cmp_clk"] + [f"dout{bit}" for bit in range(10)]
+             + [f"dac{bit}" for bit in range(10)]}
     waves["time"] = time
     waves["vptat"] = vptat + vptat_slope * time
     waves["vbe"] = np.full_like(time, vbe)
@@ -41,6 +45,19 @@ def waveform(codes, vptat=0.52, vbe=0.70, vin_offset=0.0, supply_current=-50e-6,
         for bit in range(10):
             waves[f"dout{bit}"][after] = SUPPLY if codes[index] >> bit & 1 else 0.0
         waves["ch"][after] = SUPPLY if is_ptat else 0.0
+
+        # eleven decisions from cycle 5 on, the last one on the final code
+        for cycle in range(5, 16):
+            edge = begin + (cycle + 0.5) * PERIOD
+            waves["cmp_clk"][(time >= edge) & (time < edge + PERIOD / 2)] = SUPPLY
+        trial = np.where(time >= begin + 15 * PERIOD, codes[index], 512)
+        holding = (time >= begin + 450e-9) & (time < begin + CONVERSION)
+        for bit in range(10):
+            waves[f"dac{bit}"][holding] = SUPPLY * (trial[holding] >> bit & 1)
+        sampled = node[np.searchsorted(time, begin + 450e-9)] + vin_offset
+        plates = np.where(time >= begin + 500e-9, trial * REFERENCE / 1024, sampled)
+        waves["top"][holding] += (measure.PLATE_TO_TOP * (plates[holding] - sampled)
+                                  + top_drift * (time[holding] - begin - 450e-9))
     return waves
 
 
@@ -180,3 +197,62 @@ def test_dead_front_end_fails():
     # a core that never started leaves VPTAT near 0 V, where code 0 would match its ideal code
     with pytest.raises(measure.MeasureError):
         measure.figures(waveform([0, 0, 0, 716], vptat=0.0), SUPPLY, REFERENCE)
+
+
+def test_held_charge_without_drift():
+    result = measure.figures(waveform([512, 512, 532, 716]), SUPPLY, REFERENCE)
+    assert result["top_sampling_ptat_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["top_decision_ptat_mv"] == pytest.approx(0.976 * (532 / 1024 - 0.52) * 1e3, rel=1e-6)
+    assert result["hold_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_hold_drift_runs_to_the_last_decision():
+    # 10 mV/us from the sampling instant to 3 ns before the last comparator clock edge, 1.1 us later
+    result = measure.figures(waveform([512, 512, 532, 716], top_drift=-1e4), SUPPLY, REFERENCE)
+    assert result["hold_drift_ptat_mv"] == pytest.approx(-10 * 1.097, rel=1e-3)
+    assert result["hold_drift_vbe_mv"] == pytest.approx(-10 * 1.097, rel=1e-3)
+    assert result["hold_drift_mv"] == pytest.approx(-10 * 1.097, rel=1e-3)
+
+
+def test_hold_drift_leaves_the_top_offset_at_sampling_out():
+    waves = waveform([512, 512, 532, 716])
+    waves["top"] = waves["top"] + 3e-3
+    result = measure.figures(waves, SUPPLY, REFERENCE)
+    assert result["top_sampling_vbe_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert result["hold_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drift_in_one_channel_is_the_worst():
+    waves = waveform([512, 512, 532, 716])
+    time = waves["time"]
+    vbe_hold = (time > START + 3 * CONVERSION + 450e-9) & (time < START + 4 * CONVERSION)
+    waves["top"][vbe_hold] += 2e-3
+    result = measure.figures(waves, SUPPLY, REFERENCE)
+    assert result["hold_drift_ptat_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["hold_drift_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_conversion_without_comparator_clock_fails():
+    waves = waveform([512, 512, 532, 716])
+    waves["cmp_clk"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.figures(waves, SUPPLY, REFERENCE)
+
+
+def test_kickback_while_the_comparator_evaluates_is_not_drift():
+    waves = waveform([512, 512, 532, 716])
+    waves["vcm"] = waves["vcm"] - 4e-3 * (waves["cmp_clk"] > SUPPLY / 2)
+    waves["top"] = waves["top"] - 4e-3 * (waves["cmp_clk"] > SUPPLY / 2)
+    result = measure.figures(waves, SUPPLY, REFERENCE)
+    assert result["vcm_drift_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["hold_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_warm_up_conversions_are_left_out_of_the_hold():
+    # the first pair's presets come from mid-scale, and its VBE conversion leaves TOP 3 mV off at sampling
+    waves = waveform([512, 512, 532, 716])
+    time = waves["time"]
+    waves["top"][(time > START + CONVERSION) & (time < START + 2 * CONVERSION)] += 3e-3
+    result = measure.figures(waves, SUPPLY, REFERENCE)
+    assert result["top_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["hold_drift_mv"] == pytest.approx(0.0, abs=1e-6)
