@@ -33,6 +33,20 @@ the unloaded source. Both are judged at fast_hot at 1.08 and 1.32 V, against the
 With the real front end in the deck, the operating point at fast_cold first failed in the core's Q1 with a
 timestep too small at the initial point. A nodeset of TOP and VCM at half the reference fixed it.
 
+Results of the reworked bench (`signoff sim signoff/saftemp.toml sampling --corner X -j 1`, schematic with the
+extracted comparator, the landed circuits). Signs are those of the channel with the larger magnitude.
+
+| corner | sampled error (LSB) | hold drift (mV) | plate error (LSB) | TOP - VCM at the last decision, VPTAT (mV) |
+|---|---|---|---|---|
+| fast_hot, 1.32 V | -18.06 | +11.50 | -2.67 | +16.99 |
+| fast_hot, 1.08 V | -11.16 | +7.61 | -1.01 | +10.50 |
+| slow_cold, 1.08 V | +1.35 | +0.05 | +0.62 | -1.43 |
+| slow_cold, 1.32 V | +0.36 | -0.08 | +0.20 | +0.12 |
+
+At fast_hot nearly all of the hold drift is VCM falling (12.3 mV from 90 ns after the plates reach their code to the
+last decision's time at 1.32 V) while TOP stays, which points at the leakage of the VCM dividers' switches. Read
+240 ns into the hold, as the bench did before, the sampled error at fast_hot was 6.48 LSB (design review, section H1).
+
 ## Cause
 
 The preset from 804 to 409 at slow_cold pulls TOP 0.4 V below VCM, and only the top switch brings it back. A DC sweep
