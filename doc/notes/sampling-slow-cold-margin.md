@@ -2,8 +2,8 @@
 
 At slow_cold the whole sensor converts VPTAT 2 LSB high (D_PTAT 411 against an ideal 409), exactly at the 2 LSB of
 the conversion row. Every error of the sampling path pushes the held charge the same way at that corner, so they add
-up. This note splits the error into its parts and explains why the sensor bench and the sampling bench seemed to
-disagree about TOP - VCM at the sampling instant (3.13 mV against 0.41 mV).
+up. The sensor bench and the sampling bench also seemed to disagree about TOP - VCM at the sampling instant (3.13 mV
+against 0.41 mV), and that difference turned out to lie in the benches.
 
 ## Where the 2 LSB come from
 
@@ -16,7 +16,7 @@ every part is given as the input that the array holds above the unloaded VPTAT.
 |---|---|---|
 | VIN at the sampling instant against the unloaded VPTAT (plate error) | +0.82 LSB | +0.62 LSB |
 | TOP - VCM at the sampling instant | -0.56 mV, so +0.57 LSB | -0.41 mV, so +0.42 LSB |
-| change of the held charge from the sampling instant to the last decision | -0.51 mV, so +0.52 LSB | -0.30 mV, so +0.31 LSB |
+| held charge, change from the sampling instant to the last decision | -0.51 mV, so +0.52 LSB | -0.30 mV, so +0.31 LSB |
 | held input above the source | +1.92 LSB | +1.35 LSB (the sampled error) |
 
 The unloaded VPTAT is 0.39958 V, or 409.17 LSB, in the sensor run. Adding 1.92 LSB gives 411.09, and the SAR indeed
@@ -49,12 +49,14 @@ Two differences remain between the benches, and neither is in the circuit.
   steady operation the preset is the channel's last code, 411 here, which is worth about 0.06 LSB.
 - **Simulator options.** The sensor deck runs with a 1 TOhm shunt on every node (rshunt), reltol 1e-3, abstol
   1e-8 and a 0.2 ns maximum step. Running the sampling deck with these options one at a time shows that the shunt
-  alone moves the sampled charge, although it leaks only 0.3 uV from a floating 2.2 pF node over a hold (checked on
-  a lone capacitor). We did not find where it acts.
+  moves the sampled charge most, although it leaks only 0.3 uV from a floating 2.2 pF node over a hold (checked on
+  a lone capacitor). We did not find where it acts. The 0.2 ns step alone moves it by 0.14 LSB, which is about the
+  numerical accuracy to expect of the held charge in these benches.
 
-| sampling deck at slow_cold, 1.08 V | sampled error (LSB) | hold drift, VPTAT (mV) | TOP - VCM at the last decision, VPTAT (mV) |
+| sampling deck at slow_cold, 1.08 V | sampled error (LSB) | hold drift, VPTAT (mV) | TOP - VCM at last decision (mV) |
 |---|---|---|---|
 | as in the bench (reltol 1e-4, 1 ns step) | 1.35 | +0.05 | -1.43 |
+| with a 0.2 ns step | 1.49 | -0.07 | -1.57 |
 | with rshunt 1e12 | 1.78 | -0.30 | -1.85 |
 | with rshunt 1e12, abstol 1e-8, 0.2 ns step | 1.71 | -0.22 | -1.78 |
 | with rshunt 1e12, reltol 1e-3, 0.2 ns step | 1.70 | -0.22 | -1.77 |
@@ -62,8 +64,8 @@ Two differences remain between the benches, and neither is in the circuit.
 
 The sensor's hold change of -0.51 mV is therefore about 0.3 mV more negative than the circuit's, and its D_PTAT at
 slow_cold is pushed up by roughly 0.35 LSB by the deck's options. With that taken out the sensor and the sampling
-bench agree within about 0.15 mV on the hold, so the comparator's kickback leaves no net charge on TOP that matters here.
-The sampling bench is the right one for the held charge. Its options are the tighter ones, and it reads the
+bench agree within about 0.15 mV on the hold, so the comparator's kickback leaves no net charge on TOP that matters
+here. The sampling bench is the right one for the held charge. Its options are the tighter ones, and it reads the
 conversion that the sensor judges in steady operation.
 
 ## What would give the margin
@@ -72,9 +74,9 @@ The held charge is 1.35 LSB high in the sampling bench, against 0.25 LSB allowed
 row within its limit would leave the conversion about 1 LSB from its ideal code at slow_cold. The three parts call for
 separate fixes.
 
-- The plate error (+0.62 LSB) is VPTAT still recovering at the sampling instant. The node itself is 0.78 LSB above
-  its unloaded value then, so the slow tracking mode described in the design note on the sampled charge after the
-  preset is not yet settled. A stiffer VCM while tracking, or a longer preset in the controller, shortens it.
+- The plate error (+0.62 LSB) is VPTAT still recovering at the sampling instant. In the sensor run the node itself
+  is 0.78 LSB above its unloaded value then, so the slow tracking mode described in the design note on the sampled
+  charge after the preset has not yet settled. A stiffer VCM while tracking, or a longer preset in the controller, shortens it.
 - TOP - VCM at the sampling instant (-0.41 mV) is what is left of the 6.3 mV that TOP is off VCM at the end of the
   50 ns preset. The same two changes help it.
 - The step of about -0.35 mV comes as TOP_SAMPLE falls, from the charge that the top switch injects into TOP
