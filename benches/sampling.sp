@@ -24,7 +24,7 @@ Xout vdd 0 gp vptat vbe ptat_out
 * sampling path, with the comparator held in reset as TOP's load
 Xmux vptat vbe sel vin vdd 0 input_mux
 Xdac vin vref top vcm track top_sample dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 vdd 0 cdac
-Xvcm vref vcm top_sample boost vdd 0 vcm_ref
+Xvcm vref vcm top top_sample boost vdd 0 vcm_ref
 Xcmp top vcm cmp_clk ln cmp cmp_bar vdd 0 comparator
 Xclock_low cmp_clk vdd 0 sg13g2_tielo
 Xmode_low ln vdd 0 sg13g2_tielo

@@ -3,8 +3,9 @@ saftemp controller on transistors, replaying the first pair of the whole-sensor 
 * body.
 
 * reltol 1e-3 alone stops at a clock edge, and abstol 1e-10 lets it through at half the time of reltol 1e-4. With the
-* clock gate in the netlist abstol 1e-10 stopped at 2.75 us with a timestep too small, and 1e-11 goes through.
-.options method=gear reltol=1e-3 abstol=1e-11
+* clock gate in the netlist abstol 1e-10 stopped at 2.75 us with a timestep too small, and 1e-11 went through
+* until the array's rails changed the recorded answer; that one stopped at 3.15 us, and 1e-12 goes through.
+.options method=gear reltol=1e-3 abstol=1e-12
 
 * controller supply, measured for power; the loads sit on their own
 * The rails are ideal sources: the replay only counts charge, and a rail behind 1 Ohm and 100 pF stopped the run with

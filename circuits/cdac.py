@@ -17,6 +17,10 @@ REFERENCE_WIDTH_PER_UNIT = 0.1
 GROUND_WIDTH_PER_UNIT = 0.025
 SMALLEST = 0.3
 
+# Plate rails, shared by every slice. The series resistance they add is about a third of the slice switches'.
+GROUND_RAIL_WIDTH = 64.0
+REFERENCE_RAIL_WIDTH = 200.0
+
 
 # The kit's model loses current on wide single fingers (a 32 um PMOS passed about 80 times less than the same width
 # in 4 um fingers), so wide switches are split into fingers of at most this width.
@@ -79,10 +83,10 @@ def slice_lines(bit):
 
     # switches
     lines.append(mos(f"XMtn_{name}", "VIN", f"track_{name}", plate, "VSS", "nmos", n_track))
-    lines.append(mos(f"XMtp_{name}", "VIN", f"track_gate_bar_{name}", plate, "VDD", "pmos", p_track))
+    lines.append(mos(f"XMtp_{name}", "VIN", f"track_gate_bar_{name}", plate, "VREF", "pmos", p_track))
     if bit is not None:
-        lines.append(mos(f"XMref_{name}", "VREF", f"ref_gate_bar_{name}", plate, "VDD", "pmos", reference))
-    lines.append(mos(f"XMgnd_{name}", plate, f"gnd_{name}", "VSS", "VSS", "nmos", ground))
+        lines.append(mos(f"XMref_{name}", "plate_reference", f"ref_gate_bar_{name}", plate, "VREF", "pmos", reference))
+    lines.append(mos(f"XMgnd_{name}", plate, f"gnd_{name}", "plate_ground", "VSS", "nmos", ground))
 
     # units
     lines += [f"XC{name}_{index} TOP {plate} cap_cmim {UNIT}" for index in range(units)]
@@ -101,6 +105,18 @@ def netlist():
         "Xtrack_inv track_bar track_buffered VDD VSS sg13g2_inv_4",
         "Xtop_bar top_sample_bar TOP_SAMPLE VDD VSS sg13g2_inv_1",
         "",
+        "* plate rails",
+        "* While the plates track VIN, the ground rail is lifted to VDD and the reference rail dropped to VSS, so every",
+        "* off plate switch has a negative VGS. At VGS = 0 they leaked 140 nA out of VIN at ff and 125 degC.",
+        "* The PMOS switches on the plates sit in a well at VREF rather than VDD. Their gate-edge junctions then leak",
+        "* half as much into VIN while it is tracked (about 0.035 nA a micron at ff and 125 degC).",
+        "Xground_rail_driver ground_rail_on track_buffered VDD VSS sg13g2_inv_8",
+        mos("XMground_rail", "plate_ground", "ground_rail_on", "VSS", "VSS", "nmos", GROUND_RAIL_WIDTH),
+        mos("XMground_lift", "plate_ground", "ground_rail_on", "VDD", "VDD", "pmos", 0.5),
+        "Xreference_rail_driver reference_rail_off track_bar VDD VSS sg13g2_inv_16",
+        mos("XMreference_rail", "plate_reference", "reference_rail_off", "VREF", "VREF", "pmos", REFERENCE_RAIL_WIDTH),
+        mos("XMreference_drop", "plate_reference", "reference_rail_off", "VSS", "VSS", "nmos", 0.5),
+        "",
         "* top plate to VCM: 2/4 um keeps it below 20 kOhm at 0.6 V, slow and cold",
         mos("XMtop_n", "TOP", "TOP_SAMPLE", "VCM", "VSS", "nmos", 2.0),
         mos("XMtop_p", "TOP", "top_sample_bar", "VCM", "VDD", "pmos", 4.0),
@@ -109,10 +125,10 @@ def netlist():
         "* Its PMOS has a well of its own at VCM, so body effect leaves it on near mid-rail at ss, 1.08 V and -40 degC.",
         "* The search lifts TOP up to VREF/2 above VCM, which forward-biases that well by as much; at ff, 1.08 V and",
         "* 125 degC the sampled charge came out the same with the well at VDD.",
-        "Xpreset_on preset TOP_SAMPLE track_bar VDD VSS sg13g2_and2_1",
-        "Xpreset_bar preset_bar preset VDD VSS sg13g2_inv_2",
-        mos("XMpreset_n", "TOP", "preset", "VCM", "VSS", "nmos", 4.0),
-        mos("XMpreset_p", "TOP", "preset_bar", "VCM", "VCM", "pmos", 8.0),
+        "Xpreset_on preset TOP_SAMPLE track_bar VDD VSS sg13g2_and2_2",
+        "Xpreset_bar preset_bar preset VDD VSS sg13g2_inv_4",
+        mos("XMpreset_n", "TOP", "preset", "VCM", "VSS", "nmos", 8.0),
+        mos("XMpreset_p", "TOP", "preset_bar", "VCM", "VCM", "pmos", 16.0),
         "",
         "* wire estimates",
         "Ctop_wire TOP VSS 30f",

@@ -20,7 +20,7 @@ Xout VDD VSS gp vptat vbe ptat_out
 * converter
 Xmux vptat vbe SEL vin VDD VSS input_mux
 Xdac vin VREF top vcm TRACK TOP_SAMPLE DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 DAC6 DAC7 DAC8 DAC9 VDD VSS cdac
-Xvcm VREF vcm TOP_SAMPLE BOOST VDD VSS vcm_ref
+Xvcm VREF vcm top TOP_SAMPLE BOOST VDD VSS vcm_ref
 Xcmp top vcm CMP_CLK LN CMP cmp_bar VDD VSS comparator
 
 .ends saftemp_analog

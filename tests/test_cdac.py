@@ -28,8 +28,8 @@ def test_every_plate_has_its_switches():
     text = cdac.netlist()
     for name in ["dummy"] + [str(bit) for bit in range(10)]:
         assert f"XMtn_{name} VIN track_{name} bottom_{name} " in text
-        assert f"XMgnd_{name} bottom_{name} gnd_{name} VSS " in text
-        assert (f"XMref_{name} VREF ref_gate_bar_{name} bottom_{name} " in text) == (name != "dummy")
+        assert f"XMgnd_{name} bottom_{name} gnd_{name} plate_ground " in text
+        assert (f"XMref_{name} plate_reference ref_gate_bar_{name} bottom_{name} " in text) == (name != "dummy")
 
 
 def test_no_finger_is_wider_than_the_model_serves():
