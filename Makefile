@@ -52,7 +52,7 @@ signoff: netlists layout
 check: test signoff
 
 # Each block's shortest bench and the whole sensor where the ranges cross; outside CI, results in doc/crossings.rst
-CROSSINGS := fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+CROSSINGS := fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,typical_hot
 crossings: netlists
 	mkdir -p build
 	signoff sim flow/crossings.toml supply loop startup comparator_fast comparator_ln sampling sensor --corner $(CROSSINGS) -j 3 \

@@ -38,7 +38,8 @@ Xcmp top vcm clock mode outp outn vdd 0 comparator
 .options method=gear reltol=1e-4 klu
 .control
 * tracking: the plates on VIN, VBE selected (0) and then VPTAT (1)
-* The switch currents are the junction currents to the bulk at the plate and VIN terminals.
+* The track current is what the array pushes into the selected source. The switch figures are the model's
+* junction currents (PSP idb and isb) at the plate and VIN terminals.
 alter vtrack dc = $&vdd_cs
 foreach channel 0 1
   if $channel = 1
@@ -57,15 +58,15 @@ foreach channel 0 1
   foreach slice 0 1 2 3 4 5 6 7 8 9
     let reference_na = reference_na + 1e9*@n.xdac.xmref_{$slice}.nsg13_lv_pmos[isb]
   end
-  let load_na = -1e9*(i(vptat) + i(vvbe))
+  let load_na = 1e9*(i(vptat) + i(vvbe))
   if $channel = 0
-    echo "vbe_track_load_na = $&load_na"
+    echo "vbe_track_current_na = $&load_na"
     echo "vbe_ground_switches_na = $&ground_na"
     echo "vbe_reference_switches_na = $&reference_na"
     echo "vbe_track_nmos_junctions_na = $&track_n_na"
     echo "vbe_track_pmos_junctions_na = $&track_p_na"
   else
-    echo "ptat_track_load_na = $&load_na"
+    echo "ptat_track_current_na = $&load_na"
     echo "ptat_ground_switches_na = $&ground_na"
     echo "ptat_reference_switches_na = $&reference_na"
     echo "ptat_track_nmos_junctions_na = $&track_n_na"
@@ -74,7 +75,7 @@ foreach channel 0 1
 end
 
 * hold: mid-scale code, every switch to TOP and VCM open, read at the last decision
-* Each device's current is the one at its terminal on TOP or VCM, flowing into the device.
+* The node currents flow into TOP and VCM. Each device figure is the model's current at its terminal on the node.
 alter vtrack dc = 0
 alter vsel dc = 0
 save i(vtop) i(vcm)
@@ -87,16 +88,16 @@ save i(vtop) i(vcm)
 + @n.xvcm.xmtrack_n.nsg13_lv_nmos[ids] @n.xvcm.xmboost_n.nsg13_lv_nmos[ids]
 tran 1n 1.158u
 let last = length(time) - 1
-let top_na = -1e9*i(vtop)[last]
-let vcm_na = -1e9*i(vcm)[last]
+let top_na = 1e9*i(vtop)[last]
+let vcm_na = 1e9*i(vcm)[last]
 let top_drift_mv = 1e3*top_na*1e-9*1.148e-6/2.2e-12
 let vcm_drift_mv = 1e3*vcm_na*1e-9*1.148e-6/2.2e-12
-let hold_drift_mv = vcm_drift_mv - top_drift_mv
-echo "hold_top_leak_na = $&top_na"
-echo "hold_vcm_leak_na = $&vcm_na"
+let hold_drift_mv = top_drift_mv - vcm_drift_mv
+echo "hold_top_current_na = $&top_na"
+echo "hold_vcm_current_na = $&vcm_na"
 echo "hold_top_drift_mv = $&top_drift_mv"
 echo "hold_vcm_drift_mv = $&vcm_drift_mv"
-echo "hold_drift_mv = $&hold_drift_mv"
+echo "top_minus_vcm_drift_mv = $&hold_drift_mv"
 foreach current xvcm.xmboost_p.nsg13_lv_pmos[ide] xvcm.xmisolate_p.nsg13_lv_pmos[ise] xdac.xmtop_n.nsg13_lv_nmos[ide] xdac.xmtop_p.nsg13_lv_pmos[ide] xdac.xmtop_n.nsg13_lv_nmos[ise] xdac.xmtop_p.nsg13_lv_pmos[ise] xdac.xmpreset_n.nsg13_lv_nmos[ide] xdac.xmpreset_p.nsg13_lv_pmos[ide] xdac.xmpreset_n.nsg13_lv_nmos[ise] xdac.xmpreset_p.nsg13_lv_pmos[ise] xdac.xmpreset_p.nsg13_lv_pmos[ibe] xvcm.xmtrack_n.nsg13_lv_nmos[ids] xvcm.xmboost_n.nsg13_lv_nmos[ids]
   let value = 1e9*@n.{$current}
   let value_na = value[last]

@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+from saftemp_model import ratio  # noqa: E402
+
 CODES = 1024
 PERIOD = 100e-9
 VCM_DESIGN = 0.6
@@ -212,8 +215,7 @@ def figures(waves, supply, reference):
         "vbe_v": by_channel["vbe"]["voltage"],
         "valid_pulses": len(crossings(column(waves, "time"), column(waves, "valid"), supply / 2, rising=True)),
     }
-    ptat, vbe = result["d_ptat"], result["d_vbe"]
-    result["mu"] = ptat / (ptat + vbe)
+    result["mu"] = float(ratio(result["d_ptat"], result["d_vbe"]))
 
     # VIN and the node at the sampling instant against the unloaded node, VPTAT after VBE and VBE after VPTAT
     for channel in ("ptat", "vbe"):

@@ -41,8 +41,9 @@ Rtop top vcm 1G
 
 .param vcm = 0.6
 * The 1 TOhm shunt on every node gives the inner nets of the switches' NOR stacks, which float with these static
-* inputs, a DC path. Without it the operating point failed at slow_hot with KLU and at slow_cold with Sparse.
-.options method=gear reltol=1e-4 klu rshunt=1e12
+* inputs, a DC path. Without it the operating point failed at slow_hot with KLU and at slow_cold with Sparse. With
+* the plate rails in the array, KLU went to NaN at fast_hot while Sparse with the shunt converged everywhere.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 let vdd = vdd_cs

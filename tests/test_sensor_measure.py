@@ -77,7 +77,7 @@ def test_known_pair():
     assert result["ideal_ptat"] == 532 and result["ideal_vbe"] == 716
     assert result["code_error_lsb"] == 0
     assert result["analog_power_uw"] == pytest.approx(70.0, rel=1e-6)
-    assert result["mu"] == pytest.approx(532 / (532 + 716))
+    assert result["mu"] == pytest.approx(0.87 * 532 / (716 + 0.87 * 532))
     assert result["vcm_error_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["valid_pulses"] == 0
 
