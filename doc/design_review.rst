@@ -242,3 +242,76 @@ Review of the changed verification plan
      - Both say the same now. VALID stays low for eight pairs, which the controller's testbench checks, because
        the first VALID at about 27 us lies beyond the whole-sensor run.
      - Controller testbench.
+
+Review of the landed sign-off
+-----------------------------
+
+The third review ran the landed design at corners that the sign-off left out (H1 to H4) and read the plan's third
+phase against it (P1 to P6). P1, the drawn PTAT core with self-heating on, belongs to the drawing of the core and
+is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ff, 1.32 V, 125 degC with bcs passives both codes came out 14 LSB low. VCM fell 23 mV over the hold
+       through the dividers' NMOS switches at VGS = 0, and VPTAT sagged 2.7 LSB through the bottom-plate switches.
+     - blocker
+     - A fifth corner, fast_hot. Plate and divider rails give every open switch a VGS of about -0.6 V, the PMOS
+       switches on the plates sit in a well at VREF, and the tracking divider reaches VCM and TOP through matched
+       gates (design note Converter: holding the charge at fast_hot).
+     - Every row at fast_hot; benches/leakage.sp names the leaking devices.
+   * - H2
+     - mu = D_PTAT / (D_PTAT + D_VBE) left up to 1.74 degC of curvature after trim.
+     - major
+     - The host forms mu = a D_PTAT / (D_VBE + a D_PTAT) with a = 0.87, the minimiser of the model's largest error
+       after trim at tt and 1.2 V (design note Model: the readout weight).
+     - Unit test on the recorded typical front end (within 0.3 degC, and the plain ratio misses); the model rows
+       at five corners and 20 samples.
+   * - H3
+     - The loop bench printed 180 deg plus the unwrapped phase and stopped at the amplifier's gain under
+       compensation slips, and a dead core ended the start-up bench at a measure.
+     - major
+     - The margin is wrapped into -180 to 180 deg, the amplifier's own figures come from a copy driven alone, and a
+       dead core prints a settle error of about 100 %.
+     - Planted faults: the Miller capacitor to VSS (phase_margin) and the start-up's sense device on GP (startup).
+   * - H4
+     - The conversion at slow_cold read 2 LSB against 2, with TOP 3.13 mV from VCM in the sensor and 0.41 mV in the
+       sampling bench.
+     - major
+     - The 3.13 mV came from the warm-up conversion, which the sensor figure wrongly included. The held charge was
+       1.35 LSB high; the stronger tracking divider and preset switch bring it to 0.14 LSB (design note Conversion
+       margin at slow_cold).
+     - The sensor bench prints TOP - VCM at the sampling instant and the last decision; the sampling row.
+   * - P2
+     - Narrower plate switches cannot reach the sag budget, and its sign flips with supply.
+     - major
+     - Plate rails lifted and dropped while the plates track.
+     - plate_error, a row of our own at fast_hot at 1.08 and 1.32 V.
+   * - P3
+     - Matched leakers or a weak keeper cannot hold VCM.
+     - major
+     - Divider rails, and the tracking divider isolated from VCM and TOP by gates at -0.6 V while open.
+     - hold_drift, a row of our own at fast_hot at 1.08 and 1.32 V.
+   * - P4
+     - The sampling bench read the held charge 240 ns into a 1148 ns hold.
+     - major
+     - The plates hold the channel's code until the last decision's time, and the bench prints the hold drift and
+       the plate error apart.
+     - sampling at slow_cold, slow_hot and fast_hot.
+   * - P5
+     - The flattest denominator (a near 0.66) reads worse than a = 1.
+     - major
+     - a is chosen by the model's largest error after trim instead.
+     - The unit test of H2.
+   * - P6
+     - A fifth corner's CI time was not measured.
+     - minor
+     - One whole five-corner CI run is timed, and every bench time is printed.
+     - .ci/run prints the bench times and the total.

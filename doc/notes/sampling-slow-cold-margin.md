@@ -86,3 +86,14 @@ separate fixes.
 For the benches, we recommend that the sensor deck's rshunt be replaced by a shunt on the one node that needed it
 (the floating node in a DAC slice's NOR stack at a low-noise decision at slow_cold), or be raised until the
 sampled charge no longer moves, and that the sampling and sensor figures be compared only after that.
+
+## After the hold fix
+
+The changes for fast_hot (design note Converter: holding the charge at fast_hot) went the way this section asks.
+The tracking divider is now 6 kOhm and the preset switch 8/16 um, and the tracking divider reaches VCM and TOP
+through matched gates, so the divider's charge no longer lands on VCM alone as TOP_SAMPLE falls. At slow_cold the
+sampling bench now holds 0.14 LSB above the source (plate error 0.19 LSB, hold drift 0.05 mV), and one sensor run
+(`signoff sim signoff/saftemp.toml sensor --corner slow_cold -j 1`, schematic with the extracted comparator) converts
+the judged pair exactly (D_PTAT 409, D_VBE 804), with TOP 0.02 mV below VCM at the sampling instant. The margin to
+the conversion row at slow_cold is therefore 2 LSB. The sensor deck keeps its 1 TOhm shunt, and the sampling bench
+remains the reference for the held charge.
