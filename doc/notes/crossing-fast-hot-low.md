@@ -8,13 +8,13 @@ sampling instant.
 
 ## Cause
 
-Not confirmed. In the sensor run VCM drifts 17.8 mV down from the sampling instant to the last decision, against
-4.1 to 7.5 mV at the sign-off corners, so the error grows while the array holds its charge. Leakage through the
-switches that are all off then (the two VCM dividers' switches and the top-plate switches) is the likely mechanism
-at ff and 125 degC. An array without the preset switch gives the same sampled error (3.34 LSB), and so does the
-preset switch with its PMOS well at VDD (3.31 LSB), so neither is the cause.
+Leakage of switches that sat at VGS = 0 while open. The leakage deck (`benches/leakage.sp`) at ff, 1.08 V and
+125 degC read 23 nA and 4 nA out of VCM through the two dividers' NMOS switches, less 9 nA back through their PMOS
+switches, and 137 to 155 nA out of VIN through the bottom-plate switches to VSS against 91 to 101 nA in through the
+switches to VREF. The first drift VCM by about 9 mV over the hold, and the second sags VPTAT while it is tracked.
 
 ## Fix
 
-None yet. The next step is to measure the leakage into VCM and TOP on their own at this corner, then to try longer
-or balanced off switches in vcm_ref. The item is in the open items as crossing-fast-hot-low.
+The converter now holds its charge at this corner and at the new sign-off corner fast_hot (design note Converter:
+holding the charge at fast_hot). `make crossings` on 2026-12-26 converts both codes exactly here (D_PTAT 720,
+D_VBE 594), with 0.05 LSB of sampled error and 0.20 mV of hold drift.
