@@ -46,8 +46,11 @@ run: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# signoff gives each planted fault an equal share of its cores. With five faults and -j 8 the model's fault had one
+# core for its 20 mismatch samples and took 18 minutes, so the run asks for two cores more than the machine has.
+SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) + 2 )))
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_CORES) $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -9,6 +9,10 @@ comparator input thresholds in fast and low-noise mode, by bisection on one mism
 .param vin0=0 vin1=0
 .csparam vdd_cs={vdd}
 
+* Eleven halvings of the 64 mV bracket leave 31 uV.
+.param bisection_steps=11
+.csparam steps_cs={bisection_steps}
+
 * supplies
 Vsupa supa 0 {vdd}
 Rsupa supa vdda 2
@@ -73,7 +77,7 @@ let good = 1
 
 * bisection of both modes at once, on the same mismatch sample after each reset
 let step = 0
-while step lt 11
+while step lt steps_cs
   let trial = (low + high)/2
   let value = trial[0]
   alterparam vin0 = $&value

@@ -94,22 +94,21 @@ def value_at(time, signal, instant):
     return float(np.interp(instant, time, signal))
 
 
-def code_at(waves, instant, supply):
+def bus_code(waves, instant, supply, bus="dout"):
     time = column(waves, "time")
     code = 0
     for bit in range(10):
-        if value_at(time, column(waves, f"dout{bit}"), instant) > supply / 2:
+        if value_at(time, column(waves, f"{bus}{bit}"), instant) > supply / 2:
             code |= 1 << bit
     return code
+
+
+def code_at(waves, instant, supply):
+    return bus_code(waves, instant, supply, "dout")
 
 
 def dac_code(waves, instant, supply):
-    time = column(waves, "time")
-    code = 0
-    for bit in range(10):
-        if value_at(time, column(waves, f"dac{bit}"), instant) > supply / 2:
-            code |= 1 << bit
-    return code
+    return bus_code(waves, instant, supply, "dac")
 
 
 def last_decision(waves, instant, supply):

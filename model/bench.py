@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -99,7 +100,12 @@ def array_weights(includes, folder):
 
 def comparator_figures(includes, folder, with_noise):
     """Thresholds by the counted bisection of each mode and, at a corner, each mode's noise estimate."""
-    text = run_deck(ROOT / "benches/comparator_offset.sp", includes, folder, "comparator_offset")
+    # Eight halvings (0.25 mV, a quarter of an LSB) serve the model, and cut the bisection by a quarter.
+    title, body = split(ROOT / "benches/comparator_offset.sp")
+    body = body.replace(".param bisection_steps=11", ".param bisection_steps=8")
+    if ".param bisection_steps=8" not in body:
+        raise BenchError("comparator_offset.sp no longer sets bisection_steps")
+    text = simulate(deck(title, body, includes, folder, "comparator_offset"), folder)
     thresholds = figures(text, ["fast_threshold_mv", "ln_threshold_mv"], "comparator_offset")
     comparator = model.Comparator(fast_threshold=thresholds["fast_threshold_mv"] * 1e-3,
                                   low_noise_threshold=thresholds["ln_threshold_mv"] * 1e-3)
@@ -166,9 +172,13 @@ def main():
     if supply not in model.SUPPLIES:
         raise BenchError(f"the corner's supply {supply} V is not one of the swept {model.SUPPLIES}")
 
-    frontend = frontend_sweep(includes, folder)
-    array = array_weights(includes, folder)
-    comparator = comparator_figures(includes, folder, with_noise=not sample)
+    # The block decks are independent and run side by side, each ngspice on one thread. On its own core the model's
+    # planted fault took 18 minutes for its 20 samples.
+    with ThreadPoolExecutor(3) as pool:
+        sweep = pool.submit(frontend_sweep, includes, folder)
+        weights = pool.submit(array_weights, includes, folder)
+        thresholds = pool.submit(comparator_figures, includes, folder, not sample)
+        frontend, array, comparator = sweep.result(), weights.result(), thresholds.result()
     converter = model.Converter(array, comparator, reference)
 
     reading = model.temperature_error(converter, frontend, seed=int(seed) if sample else 0)
