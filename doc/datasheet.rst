@@ -11,9 +11,9 @@ parasitics, and its last six in low-noise mode, where cap_cmim is switched onto 
 A conversion pair gives D_PTAT and D_VBE. The host forms mu = a D_PTAT / (D_VBE + a D_PTAT) with a = 0.87 for every
 part, which does not depend on the reference, and maps it to temperature with a two-point trim at -40 and 125 degC and
 1.2 V, each point averaged over 16 pairs. For example, at tt, 1.2 V and 27 degC the whole-sensor run gave D_PTAT = 529
-and D_VBE = 721, so mu = 0.390. The weight a is the value that gives the model's smallest error after trim at tt and
+and D_VBE = 721, so mu = 0.390 (schematic, extracted comparator, local sign-off run of 2026-12-26 on commit 08385cf). The weight a is the value that gives the model's smallest error after trim at tt and
 1.2 V, read without quantisation on the recorded typical front end. There the plain ratio (a = 1) leaves 1.30 degC of
-curvature and a = 0.87 leaves 0.21 degC (model, design note Readout weight). The weight that keeps the denominator
+curvature and a = 0.87 leaves 0.21 degC (model, design note Model: the readout weight). The weight that keeps the denominator
 flattest (about 0.66) reads worse than the plain ratio, because D_PTAT itself bends upward with temperature.
 
 Ports
@@ -88,7 +88,7 @@ low-noise decision must end within that 50 ns phase, so the clock must not run f
 The first eight pairs after reset (25.6 us) are not flagged VALID, because the PTAT core may still be settling and the
 DAC presets start from mid-scale.
 
-The results below are simulated at four corners, which move process, passives, supply and temperature together.
+The results below are simulated at five corners, which move process, passives, supply and temperature together.
 ``make crossings`` runs the shortest benches where they do not (see the document Crossings of the ranges).
 
 .. list-table::
@@ -119,6 +119,11 @@ The results below are simulated at four corners, which move process, passives, s
      - bcs
      - 1.32 V
      - -40 degC
+   * - fast_hot
+     - ff
+     - bcs
+     - 1.32 V
+     - 125 degC
 
 Conversion timing
 -----------------
@@ -139,17 +144,19 @@ starts the pair, and the controller's outputs move just after the edge named. Th
      - rising
      - 0
      - SEL rises and the mux puts VPTAT on VIN. The DAC is preset to the last D_PTAT (512 in the first pair
-       after reset). TOP_SAMPLE shorts the top plate to VCM and turns on the VCM divider, and BOOST adds the
-       stiffer preset divider. DOUT takes D_VBE of the last pair and CH falls. LN falls and the comparator clock
+       after reset). TOP_SAMPLE shorts the top plate to VCM and connects both to the tracking divider, and BOOST
+       adds the stiffer preset divider. DOUT takes D_VBE of the last pair and CH falls. LN falls and the comparator clock
        stops.
    * - 0
      - falling
      - 50
-     - BOOST falls and TRACK rises, so the bottom plates move from the preset to VIN.
+     - BOOST falls and TRACK rises, so the bottom plates move from the preset to VIN. The plate rails are
+       lifted to VDD and dropped to VSS, so the open plate switches leak almost nothing into VIN.
    * - 4
      - falling
      - 450
-     - TOP_SAMPLE falls. This is the sampling instant, where the top plate and the VCM divider open.
+     - TOP_SAMPLE falls. This is the sampling instant, where the top plate opens and the tracking divider is cut
+       off from TOP and VCM.
    * - 5
      - rising
      - 500
@@ -204,7 +211,9 @@ The noise of the low-noise mode is an estimate, from the integration charge and 
 ngspice's devices are silent in a transient. A stretch row gates nothing. A row listed as an open item is still run
 and printed, and it is either pending or missed.
 
-The sensor's run read the plain ratio (a = 1), so its three temp_error rows predate the weight.
+The sensor's rows come from the local ``signoff run signoff/saftemp.toml`` of 2026-12-26 on commit 08385cf, at all
+five corners. That run also reported the drawn core's locked limits as missing and the sampling row's open item as
+stale; both were fixed in the next commits, and neither touched a circuit or a bench.
 
 Sensor
 ~~~~~~
@@ -216,9 +225,10 @@ Drawn comparator
 
 .. include:: datasheet_comparator_rows.rst
 
-The low-noise mode misses its noise stretch goal of 80 uVrms at tt (88.5 uVrms), slow_hot and fast_cold (81.7 uVrms).
-Outside these runs, ``make crossings`` found both codes 8 to 10 LSB low at ff, 1.08 V and 125 degC with fast
-passives, which is an open item (see the document Crossings of the ranges, section Findings).
+The low-noise mode misses its noise stretch goal of 80 uVrms at tt (88.5 uVrms), slow_hot (102.9 uVrms), fast_cold
+(81.7 uVrms) and fast_hot (133.2 uVrms). The analog part draws 107 uW at fast_hot (schematic, same run), where the
+power row is not judged. Outside these runs, ``make crossings`` met every row at four more corners (see the document
+Crossings of the ranges).
 
 Comparator decision time
 ------------------------
@@ -247,16 +257,16 @@ Temperature error and codes
 
    Error of the reading after the two-point trim against temperature, at each corner and supply, from the model.
    Made by ``make model-plots`` from the model runs of the local ``signoff run signoff/saftemp.toml`` of
-   2026-12-25 on commit 3323842.
+   2026-12-26 on commit 08385cf.
 
 .. figure:: codes.png
    :width: 100 %
 
    D_PTAT (solid) and D_VBE (dashed) against temperature at each corner and supply, from the model and the same run.
 
-The run behind both plots read the plain ratio (a = 1). Its error is largest in the middle of the range, where the
-curvature of that ratio is left after a trim at both ends, and the curves step by one code, about 0.4 degC, along the
-way. At fast_cold the supply moves the reading most, and the 1.08 V curve falls below the others above 80 degC.
+The error is largest at the fast corners, where the curvature left by the weighted ratio and the supply add, and the
+curves step by one code, about 0.4 degC, along the way. At both fast corners the 1.08 V curve falls about 1 degC low
+between 50 and 125 degC, while the 1.32 V curve rises above the others near 125 degC.
 
 Layout
 ------

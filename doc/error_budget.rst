@@ -3,20 +3,19 @@ Error budget
 
 The sensor reads temperature from mu = a D_PTAT / (D_VBE + a D_PTAT) after a two-point trim at -40 and 125 degC and
 1.2 V, each trim point averaged over 16 pairs. The specification asks for 3.0 degC after trim from -40 to 125 degC and
-1.08 to 1.32 V, at every corner and on every mismatch sample. One LSB (0.98 mV) is worth up to 0.44 degC on D_PTAT and
-0.33 degC on D_VBE (model, slow_cold), so the budget below is in degC after trim, and the offsets are also given
+1.08 to 1.32 V, at every corner and on every mismatch sample. One LSB (0.98 mV) is worth up to 0.43 degC on D_PTAT and
+0.34 degC on D_VBE (model, slow_cold), so the budget below is in degC after trim, and the offsets are also given
 before trim, where they set the range that the trim must cover.
 
 The weight a = 0.87 is one constant for every part, and the model, its trim, the budget and the records all use it.
 It is the value that gives the model's smallest error after trim at tt and 1.2 V, read without quantisation on the
 recorded typical front end. On that front end the plain ratio (a = 1) leaves 1.30 degC of curvature, a = 0.87 leaves
 0.21 degC, and the weight of the flattest denominator (a = 0.66) leaves 2.18 degC, because D_PTAT itself bends upward
-with temperature (model, design note Readout weight).
+with temperature (model, design note Model: the readout weight).
 
 The figures come from the Python model (``model/``), run on block simulations at the same corner or mismatch sample
-(``model/bench.py``) in the local ``signoff run signoff/saftemp.toml`` of 2026-12-25 on commit 3323842, unless a line
-names a testbench of its own. That run read the plain ratio (a = 1), so the degC figures below and the worth of an LSB
-above predate the weight, and the next sign-off run will replace them. ``make error-budget`` prints the model's lines
+(``model/bench.py``) in the local ``signoff run signoff/saftemp.toml`` of 2026-12-26 on commit 08385cf, at the five
+corners and on 20 mismatch samples at tt, unless a line names a testbench of its own. ``make error-budget`` prints the model's lines
 from the block figures that this run saved (``model/budget.py``), and ``make model-records`` prints the code linearity
 and the error against temperature at each supply (``model/records.py``, recorded in the document Model records). A
 line is the largest change that its source alone makes to a reading, over the temperature range and the supplies, at
@@ -31,19 +30,19 @@ the worst corner.
      - Figure and where it comes from
      - How the model treats it
    * - Quantisation
-     - 0.58 degC (tt)
+     - 0.57 degC (tt)
      - Largest change of a reading between 10-bit codes and exact fractions of VREF, with both trim points quantised
-       too (model). 0.45 to 0.58 degC over the corners.
+       too (model). 0.44 to 0.57 degC over the corners.
      - The controller's search, decision by decision, which gives floor codes.
    * - Comparator noise, low-noise mode
-     - 0.14 degC at 3 sigma (slow_hot)
-     - 102.9 uVrms at slow_hot, 66.0 to 102.9 uVrms over the corners (extracted, estimate, from the comparator_ln
-       testbench inside the model bench). That is 0.11 LSB.
+     - 0.18 degC at 3 sigma (fast_hot)
+     - 133.2 uVrms at fast_hot, 66.0 to 133.2 uVrms over the corners (extracted, estimate, from the comparator_ln
+       testbench inside the model bench). That is 0.14 LSB.
      - A Gaussian draw with a fixed seed on every low-noise decision at the corners, and the fast-mode estimate
-       (272 to 429 uVrms) on every fast one. Mismatch samples run without noise, because mismatch hardly moves it
+       (272 to 477 uVrms) on every fast one. Mismatch samples run without noise, because mismatch hardly moves it
        and its decks would take the sample past its minute.
    * - Comparator offset
-     - 0.07 degC (worst sample)
+     - 0.04 degC (worst sample)
      - Before trim, the low-noise threshold spreads by 4.3 mV sigma over the 20 samples at tt, worst 10.2 mV, which
        moves the reading at 27 degC by 0.9 degC (extracted, counted bisection in the comparator_offset testbench
        inside the model bench). It is common to both codes, so the trim removes nearly all of it.
@@ -51,40 +50,41 @@ the worst corner.
        bottom plates to TOP (0.974 to 0.978).
    * - Amplifier offset, npn area and resistor spread on VPTAT
      - in the sample total
-     - Before trim, VPTAT spreads by 22.5 mV sigma at 27 degC and 1.2 V over the 20 samples, 9.8 degC (model on the
-       schematic front end). After trim the worst sample reads 2.47 degC against 1.87 degC at tt without mismatch.
+     - Before trim, VPTAT spreads by 22.5 mV sigma at 27 degC and 1.2 V over the 20 samples, 9.5 degC (model on the
+       schematic front end). After trim the worst sample reads 1.46 degC against 0.97 degC at tt without mismatch.
      - Each sample's own front-end sweep at three supplies.
    * - VBE spread
      - in the sample total
-     - Before trim, VBE spreads by 2.2 mV sigma, 0.73 degC (model on the schematic front end).
+     - Before trim, VBE spreads by 2.2 mV sigma, 0.76 degC (model on the schematic front end).
      - As above.
    * - Curvature
-     - 1.74 degC (slow corners, plain ratio)
-     - Error of mu at 1.2 V from exact voltages after trim, with the plain ratio: 1.30 degC at tt, 0.52 degC at
-       fast_cold (model on the schematic front end). With a = 0.87 it is 0.21 degC at tt on the recorded typical
-       front end (model).
+     - 1.07 degC (fast corners)
+     - Error of mu at 1.2 V from exact voltages after trim: 0.21 degC at tt, 0.60 degC at the slow corners and
+       1.07 degC at the fast ones (model on the schematic front end). The plain ratio left 1.74 degC at the slow
+       corners and 1.30 degC at tt in the run of 2026-12-25 on commit 3323842.
      - The sweep's 1 degC points joined by a cubic spline, read every 0.1 degC.
    * - Supply, 1.08 to 1.32 V
-     - 0.95 degC (fast_cold)
-     - Change of the reading from 1.2 V to either end at one temperature, after the trim at 1.2 V: 0.61 degC at tt
-       and 0.47 degC at the slow corners (model on the schematic front end).
+     - 0.98 degC (fast corners)
+     - Change of the reading from 1.2 V to either end at one temperature, after the trim at 1.2 V: 0.62 degC at tt
+       and 0.46 degC at the slow corners (model on the schematic front end).
      - The front end swept at 1.08, 1.2 and 1.32 V. The array and the comparator are taken at the corner's own
        supply.
    * - DAC mismatch
-     - 0.15 degC (worst sample)
-     - Trial levels against the line through their end points: 0.34 LSB at worst over the 20 samples, below
-       0.02 LSB at every corner (model from the cap_cmim testbench on each sample, schematic).
+     - 0.18 degC (worst sample)
+     - Trial levels against the line through their end points: 0.43 LSB at worst over the 20 samples, below
+       0.04 LSB at every corner (model from the cap_cmim testbench on each sample, schematic).
      - Every trial level from the ten measured bit weights.
    * - Sampling and settling
      - not in the model
-     - The array holds 1.40 LSB less than the source at slow_cold and 0.28 LSB at slow_hot (sampling testbench,
-       schematic with the extracted comparator, an open item). At 0.44 degC an LSB that would be up to 0.62 degC.
+     - The array holds at most 0.22 LSB more than the source at the last decision (slow_hot), 0.14 LSB at
+       slow_cold and 0.05 LSB at fast_hot (sampling testbench, schematic with the extracted comparator). At
+       0.43 degC an LSB that is up to 0.10 degC.
      - The model converts the unloaded DC voltages. The whole-sensor pair that it is compared with includes the
-       sampling, and the two agree within 2 LSB at slow_cold.
+       sampling, and the two agree within 1 LSB at every corner.
    * - Total
-     - 2.22 degC (slow_cold); 2.47 degC (worst of 20 samples at tt)
+     - 1.55 degC (fast_hot); 1.46 degC (worst of 20 samples at tt)
      - The model's figure at each corner and on each sample, against 3.0 degC. The stretch goal of 1.5 degC is met
-       at fast_cold only (1.24 degC).
+       at four corners and on every sample, and missed at fast_hot by 0.05 degC.
      -
 
 The lines do not add up to the total, because curvature, supply and quantisation partly cancel and do not peak at

@@ -5,7 +5,7 @@ rail (1.08 to 1.32 V). A PTAT core biases a third npn13G2 and a scaled PTAT resi
 two voltages in turn against the 1.0 V bench reference. The host forms mu = a D_PTAT / (D_VBE + a D_PTAT) with the
 same weight a = 0.87 for every part, which does not depend on the reference, and maps it to temperature with a
 two-point trim. The weight is the value that gives the model's smallest error after trim at tt and 1.2 V on the
-recorded typical front end (design note Readout weight). The SAR's comparator is a dual-mode StrongARM latch: its
+recorded typical front end (design note Model: the readout weight). The SAR's comparator is a dual-mode StrongARM latch: its
 early decisions run in fast mode, and its last ones in low-noise mode with cap_cmim switched onto the integration
 nodes.
 
@@ -24,50 +24,49 @@ nodes.
 
 ## Results
 
-The figures below come from one local `signoff run` of `signoff/saftemp.toml` on 2026-12-25 on commit 3323842
-(SIGNOFF OPEN, with the sampling row open). They are ngspice simulations with the kit's corner models and estimated
-wire loads: the comparator is its extracted layout, and every other block is its schematic. Each row is the worst
-over the corners tt, slow_hot, slow_cold and fast_cold unless a corner is named. The
-[datasheet](doc/datasheet.rst) lists every row of the sign-off configurations with its corner, netlist and run. That
-run read the plain ratio (a = 1), so the two temperature-error rows below predate the weight.
+The figures below come from one local `signoff run` of `signoff/saftemp.toml` on 2026-12-26 on commit 08385cf
+(every row met; the run reported the then missing copy of the drawn core's locked limits and a stale open item, both
+since fixed). They are ngspice simulations with the kit's corner models and estimated wire loads: the comparator is
+its extracted layout, and every other block is its schematic. Each row is the worst over the corners tt, slow_hot,
+slow_cold, fast_cold and fast_hot unless a corner is named. The [datasheet](doc/datasheet.rst) lists every row of the
+sign-off configurations with its corner, netlist and run.
 
 | row | limit | result | where | source |
 |---|---|---|---|---|
 | front-end reading shift over 1.08 to 1.32 V at 27 degC | 1.0 degC | 0.30 degC | slow_hot | schematic |
-| PTAT-core loop phase margin | 55 deg | 74.7 deg | fast_cold | schematic |
+| PTAT-core loop phase margin | 55 deg | 72.9 deg | fast_hot | schematic |
 | PTAT current 20 us after a supply ramp | 1 % | 2e-5 % | slow_hot | schematic |
-| low-noise comparator noise (estimate) | 150 uVrms | 102.9 uVrms | slow_hot | extracted, estimate |
+| low-noise comparator noise (estimate) | 150 uVrms | 133.2 uVrms | fast_hot | extracted, estimate |
 | low-noise decision, 10 uV input | 50 ns | 27.6 ns | slow_hot | extracted |
 | fast decision, 1 mV input | 3.0 ns | 2.19 ns | slow_hot | extracted |
-| whole sensor, code error of both codes of the last pair | 2 LSB | 2 LSB (D_PTAT 411 against 409) | slow_cold | schematic, extracted comparator |
+| whole sensor, code error of both codes of the last pair | 2 LSB | 1 LSB (D_PTAT 710 against 709, D_VBE 606 against 605) | slow_hot (also 1 at tt) | schematic, extracted comparator |
 | whole sensor at typical | 2 LSB | 1 LSB (D_PTAT 529 against 528, D_VBE 721 against 720) | tt | schematic, extracted comparator |
-| whole sensor, average power | 100 uW | 81.1 uW (analog 64.4, controller 16.6) | tt | schematic, extracted comparator |
-| charge held by the array against the source (our own row) | 0.25 LSB | **1.40 LSB, open** | slow_cold | schematic, extracted comparator |
+| whole sensor, average power | 100 uW | 86.8 uW (analog 70.3, controller 16.5) | tt | schematic, extracted comparator |
+| charge held by the array at the last decision against the source (our own row) | 0.25 LSB | 0.22 LSB | slow_hot | schematic, extracted comparator |
+| hold drift of TOP - VCM at 1.08 and 1.32 V (our own row) | 0.5 mV | 0.21 mV | fast_hot, 1.32 V | schematic, extracted comparator |
+| VIN against the source at the sampling instant, 1.08 and 1.32 V (our own row) | 0.25 LSB | 0.17 LSB | fast_hot, 1.32 V | schematic, extracted comparator |
 | fast against low-noise threshold on 20 mismatch samples (our own row) | 4.0 mV | 3.80 mV | slow_hot | extracted |
 | controller replay on transistors against the logic (our own row) | 0 | 0 | tt | schematic |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | Icarus |
 | controller through OpenROAD: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 6.361 ns, 0.105 ns, 0 | slow and fast Liberty | layout of the standard cells |
-| temperature error after two-point trim, -40 to 125 degC, 1.08 to 1.32 V | 3.0 degC | 2.22 degC (stretch goal 1.5 met at fast_cold only) | slow_cold | model |
-| the same on 20 mismatch samples | 3.0 degC | 2.47 degC | tt, sample 11 | model |
-| model codes against the whole sensor's | 2 LSB | 2 LSB (D_PTAT 409 against 411) | slow_cold | model against schematic, extracted comparator |
+| temperature error after two-point trim, -40 to 125 degC, 1.08 to 1.32 V | 3.0 degC | 1.55 degC (stretch goal 1.5 met at the other four corners) | fast_hot | model |
+| the same on 20 mismatch samples | 3.0 degC | 1.46 degC | tt, sample 19 | model |
+| model codes against the whole sensor's | 2 LSB | 1 LSB | tt and slow_hot | model against schematic, extracted comparator |
 
-Beside the rows, the loop bench keeps 294 mV across the amplifier's input pair at slow_cold with 67 to 68 dB of loop
-gain, and the front end draws 39.3 uA at tt. The low-noise stretch goal of 80 uVrms is missed at tt (88.5 uVrms),
-slow_hot (102.9 uVrms) and fast_cold (81.7 uVrms). In the sensor run at tt VCM sat 3.7 mV below its ideal value at
-the sampling instants, VIN was within 0.07 LSB of the front-end node at each sampling instant, and VALID stayed low
-over both pairs, which fall in the warm-up. `make crossings` found both codes 8 to 10 LSB low at ff, 1.08 V and
-125 degC with fast passives (see the document Crossings of the ranges). Everything not yet met or not yet built is
-listed in `signoff/pending`.
+Beside the rows, the front end draws 39.3 uA at tt, and the analog part draws 107 uW at fast_hot, where the power row
+is not judged. The low-noise stretch goal of 80 uVrms is met only at slow_cold (66.0 uVrms). In the sensor run at
+fast_hot TOP - VCM moved 0.44 mV from the sampling instant to the last decision, and VALID stayed low over both
+pairs, which fall in the warm-up. `make crossings` met every row at four more corners, among them ff at 1.08 V and
+tt at 125 degC (see the document Crossings of the ranges). Everything not yet met or not yet built is listed in
+`signoff/pending`.
 
 The temperature error comes from the Python model in `model/`. At each corner and mismatch sample its bench sweeps
 the front end's schematic from -40 to 125 degC at 1.08, 1.2 and 1.32 V, measures the array's ten bit weights, bisects
 the extracted comparator's threshold in each mode, and at the corners takes the noise estimates of both modes and
 runs a whole-sensor pair of its own to compare codes. The model then repeats the controller's search decision by
-decision, trims at -40 and 125 degC and reads every 0.1 degC. With the plain ratio, the curvature left after the
-trim (up to 1.74 degC at the slow corners) and the supply (up to 0.95 degC at fast_cold) were its largest shares. The
-weight brings the curvature at tt from 1.30 to 0.21 degC (model, without quantisation, on the typical front end
-recorded on commit 13e15d1). The document Error budget gives each source and the reason for five fast and six
-low-noise decisions.
+decision, trims at -40 and 125 degC and reads every 0.1 degC. Its largest shares are now the curvature (up to
+1.07 degC at the fast corners) and the supply (up to 0.98 degC), with the weight taking the curvature at tt from 1.30
+to 0.21 degC. The document Error budget gives each source and the reason for five fast and six low-noise decisions.
 
 ## Set-up
 
