@@ -19,3 +19,19 @@ Measured with `signoff sim signoff/saftemp.toml model --corner X -j 1 --samples 
 
 Both are over the 8 minutes of the bench's budget, and the item stays in the open items. A mismatch sample runs
 without the noise decks and the whole-sensor run and took 45 s at tt.
+
+## Five corners
+
+The hold fix for fast_hot (design note Converter: holding the charge at fast_hot) did not make one pair enough. In a
+sensor run at slow_cold on the new circuits the first pair read D_PTAT 411 against 408, while the second read 409
+against 409. In the local sign-off run of 2026-12-26 (commit 08385cf) the bench took 565 to 600 s a corner, of which
+the whole-sensor run was about 415 s and the two noise decks about 80 s, and 52 to 68 s a mismatch sample, of which
+the threshold bisection was 49 s.
+
+Two changes followed, because the model's planted fault reruns all 20 samples and CI must stay within 30 minutes:
+
+- The model's thresholds take eight halvings of the 64 mV bracket (0.25 mV) instead of eleven. The two samples that
+  were compared moved by 0.05 and 0.08 mV.
+- The front-end sweep, the bit weights and the comparator decks run side by side, each ngspice on one thread.
+
+A mismatch sample then took 32 s at tt, with the same temperature errors (1.215 and 1.015 degC on samples 1 and 2).
