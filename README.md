@@ -53,6 +53,9 @@ sign-off configurations with its corner, netlist and run.
 | the same on 20 mismatch samples | 3.0 degC | 1.46 degC | tt, sample 19 | model |
 | model codes against the whole sensor's | 2 LSB | 1 LSB | tt and slow_hot | model against schematic, extracted comparator |
 
+The CI run of commit 32bc069, after the model's thresholds went to eight halvings, met every row too (SIGNOFF PASS)
+and read the model's error as 1.54 degC at fast_hot and 1.60 degC on its worst sample (tt, sample 8).
+
 Beside the rows, the front end draws 39.3 uA at tt, and the analog part draws 107 uW at fast_hot, where the power row
 is not judged. The low-noise stretch goal of 80 uVrms is met only at slow_cold (66.0 uVrms). In the sensor run at
 fast_hot TOP - VCM moved 0.44 mV from the sampling instant to the last decision, and VALID stayed low over both
