@@ -19,7 +19,7 @@ XMboost_lift boost_ground BOOST VDD VDD sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.
 XMboost_reference boost_reference boost_bar VREF VREF sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
 XMboost_drop boost_reference boost_bar VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* tracking divider: about 20 uA and 12 kOhm while TOP is shorted to VCM
+* tracking divider: about 40 uA and 6 kOhm while TOP is shorted to VCM
 XMtrack_p track_top top_sample_bar track_reference VREF sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRtrack_top track_top divider VSS rppd w=1u l=36u
 XRtrack_bottom divider track_bottom VSS rppd w=1u l=56u

@@ -19,7 +19,7 @@ SUPPLIES = (1.08, 1.2, 1.32)
 READING_STEP = 0.1
 # The host's weight on D_PTAT, one constant for every part. It is the minimiser of the largest error after trim at
 # tt and 1.2 V, read without quantisation on the recorded typical front end, not the weight of the flattest
-# denominator (design note Readout weight).
+# denominator (design note Model: the readout weight).
 READOUT_WEIGHT = 0.87
 
 
