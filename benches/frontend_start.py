@@ -12,6 +12,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # operating point of the front end at 27 degC, the start of the temperature sweep
 TYPICAL = {"gp": 0.63, "vq1": 0.686, "vr1": 0.686, "bias": 0.357, "xcore.vq2": 0.63, "vptat": 0.516, "vbe": 0.704}
 
+FIGURE = re.compile(r"(?m)^(\w+) = (\S*)\s*$")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"transient op started|unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
 
@@ -41,6 +42,25 @@ def deck(title, body, includes, folder, name):
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines))
     return path
+
+
+def figures(text, names, deck_name):
+    """The named figures that a deck printed, each exactly once and a finite number."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in names:
+            if name in found:
+                raise BenchError(f"{deck_name} printed {name} twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise BenchError(f"{deck_name} printed {name} = {value!r}, not a number") from None
+            if not math.isfinite(found[name]):
+                raise BenchError(f"{deck_name} printed {name} = {value}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck_name} printed no {', '.join(missing)}")
+    return found
 
 
 def split(path):
