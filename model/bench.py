@@ -3,9 +3,7 @@
 
 import csv
 import json
-import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,33 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import frontend_noise  # noqa: E402
 import saftemp_model as model  # noqa: E402
 import sensor  # noqa: E402
 import sensor_measure as measure  # noqa: E402
-from frontend_start import BenchError, deck, number, running_core, setting, simulate, split  # noqa: E402
+from frontend_start import BenchError, deck, figures, number, running_core, setting, simulate, split  # noqa: E402
 
-FIGURE = re.compile(r"(?m)^(\w+) = (\S*)\s*$")
 # the front end's sweep walks out from 27 degC: cold holds 27 down to -40, hot 27 up to 125
 SWEEP_FILES = ("frontend_cold_{index}", "frontend_hot_{index}")
-
-
-def figures(text, names, deck_name):
-    """The named figures that a deck printed, each exactly once and a finite number."""
-    found = {}
-    for name, value in FIGURE.findall(text):
-        if name in names:
-            if name in found:
-                raise BenchError(f"{deck_name} printed {name} twice")
-            try:
-                found[name] = float(value)
-            except ValueError:
-                raise BenchError(f"{deck_name} printed {name} = {value!r}, not a number") from None
-            if not math.isfinite(found[name]):
-                raise BenchError(f"{deck_name} printed {name} = {value}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{deck_name} printed no {', '.join(missing)}")
-    return found
 
 
 def run_deck(path, includes, folder, name):
@@ -140,6 +119,9 @@ def write_inputs(path, corner, seed, frontend, converter):
         "weights": converter.array.weights.tolist(), "attenuation": converter.array.attenuation,
         "fast_threshold": comparator.fast_threshold, "low_noise_threshold": comparator.low_noise_threshold,
         "fast_noise": comparator.fast_noise, "low_noise_noise": comparator.low_noise_noise,
+        "frontend_noise": {"temperatures": frontend.noise.temperatures.tolist(), "ptat": frontend.noise.ptat.tolist(),
+                           "vbe": frontend.noise.vbe.tolist(), "ptat_low": frontend.noise.ptat_low.tolist(),
+                           "vbe_low": frontend.noise.vbe_low.tolist()},
     }
     path.write_text(json.dumps(inputs, indent=1))
 
@@ -166,19 +148,23 @@ def main():
     supply, reference, temperature = number("VDD"), number("VREF"), number("TEMP")
     corner = setting("CORNER")
     includes = [setting("HEADER"), setting("NETLIST")]
-    # A mismatch sample carries a seed, and skips the noise estimates and the whole-sensor pair.
+    # A mismatch sample carries a seed, and skips the comparator's noise estimates and the whole-sensor pair.
     seed = os.environ.get("SIGNOFF_SEED", "")
     sample = seed != ""
     if supply not in model.SUPPLIES:
         raise BenchError(f"the corner's supply {supply} V is not one of the swept {model.SUPPLIES}")
 
     # The block decks are independent and run side by side, each ngspice on one thread. On its own core the model's
-    # planted fault took 18 minutes for its 20 samples.
+    # planted fault took 18 minutes for its 20 samples. The four noise runs take the threads that the sweep and the
+    # bit weights free, while the thresholds' bisection runs on.
     with ThreadPoolExecutor(3) as pool:
         sweep = pool.submit(frontend_sweep, includes, folder)
         weights = pool.submit(array_weights, includes, folder)
         thresholds = pool.submit(comparator_figures, includes, folder, not sample)
+        noise = [pool.submit(frontend_noise.channel_noise, includes, folder, supply, temperature, channel)
+                 for temperature, channel in frontend_noise.units()]
         frontend, array, comparator = sweep.result(), weights.result(), thresholds.result()
+        frontend.noise = frontend_noise.table([unit.result() for unit in noise])
     converter = model.Converter(array, comparator, reference)
 
     reading = model.temperature_error(converter, frontend, seed=int(seed) if sample else 0)
@@ -189,6 +175,8 @@ def main():
               "ln_threshold_mv": comparator.low_noise_threshold * 1e3,
               "fast_noise_uvrms": comparator.fast_noise * 1e6,
               "ln_noise_uvrms": comparator.low_noise_noise * 1e6,
+              "ptat_noise_uvrms": float(frontend.noise.at(temperature)[0]) * 1e6,
+              "vbe_noise_uvrms": float(frontend.noise.at(temperature)[1]) * 1e6,
               "attenuation": array.attenuation,
               "msb_weight_error_lsb": array.weights[9] - 512}
     if not sample:

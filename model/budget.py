@@ -19,6 +19,9 @@ def load(path):
     frontend = model.FrontEnd(temperatures, {float(s): np.array(v) for s, v in data["vptat"].items()},
                               {float(s): np.array(v) for s, v in data["vbe"].items()})
     array = model.Array(np.array(data["weights"]), data["attenuation"])
+    noise = data["frontend_noise"]
+    frontend.noise = model.SampledNoise(noise["temperatures"], noise["ptat"], noise["vbe"], noise["ptat_low"],
+                                        noise["vbe_low"])
     comparator = model.Comparator(data["fast_threshold"], data["low_noise_threshold"], data["fast_noise"],
                                   data["low_noise_noise"])
     return data, frontend, model.Converter(array, comparator, data["reference"])
@@ -68,7 +71,8 @@ def corner_shares(data, frontend, converter):
     """Each source as the largest change that it makes to a reading, taken point by point over the range."""
     ideal = model.Converter(model.Array.ideal(), model.Comparator(), converter.reference)
     noisy = model.temperature_error(converter, frontend)
-    quantised = model.temperature_error(ideal, frontend)
+    quiet = model.FrontEnd(frontend.temperatures, frontend.vptat, frontend.vbe)
+    quantised = model.temperature_error(ideal, quiet)
     t = noisy.temperatures
     supplies = frontend.supplies
     exact = {supply: continuous_readings(frontend, supply, t) for supply in supplies}
@@ -80,6 +84,7 @@ def corner_shares(data, frontend, converter):
         "total_degc": noisy.worst_degc,
         "quantisation_degc": largest(quantised.errors[s] + t - exact[s] for s in supplies),
         "noise_3sigma_degc": 3 * converter.comparator.low_noise_noise / converter.array.attenuation / lsb * worst_lsb,
+        "frontend_noise_3sigma_degc": frontend_noise(frontend, ptat_lsb, vbe_lsb, lsb),
         "comparator_offset_degc": largest(shifted[s] - exact[s] for s in supplies),
         "dac_degc": dac_nonlinearity(converter.array) * worst_lsb,
         "curvature_degc": curvature(frontend),
@@ -91,7 +96,15 @@ def corner_shares(data, frontend, converter):
         "fast_threshold_mv": converter.comparator.fast_threshold * 1e3,
         "low_noise_noise_uvrms": converter.comparator.low_noise_noise * 1e6,
         "fast_noise_uvrms": converter.comparator.fast_noise * 1e6,
+        "frontend_ptat_noise_uvrms": float(np.max(frontend.noise.ptat)) * 1e6,
+        "frontend_vbe_noise_uvrms": float(np.max(frontend.noise.vbe)) * 1e6,
     }
+
+
+def frontend_noise(frontend, ptat_lsb, vbe_lsb, lsb):
+    """Three sigma of one pair's reading from the sampled noise of both channels, at the worst temperature."""
+    sigma = np.hypot(frontend.noise.ptat / lsb * ptat_lsb, frontend.noise.vbe / lsb * vbe_lsb)
+    return 3 * float(np.max(sigma))
 
 
 def spread(samples):

@@ -62,10 +62,14 @@ class Converter:
             difference = difference + noise * rng.standard_normal(np.shape(difference))
         return (difference > threshold).astype(int)
 
-    def convert(self, vin, rng=None):
+    def convert(self, vin, rng=None, input_noise=0.0):
         """The controller's search: five fast decisions find a 32-code segment, six low-noise ones the code."""
         vin = np.asarray(vin, dtype=float)
         comparator = self.comparator
+
+        # The array holds one sample of the source's noise for the whole search, so it is drawn once a conversion.
+        if np.any(np.asarray(input_noise) > 0) and rng is not None:
+            vin = vin + input_noise * rng.standard_normal(vin.shape)
         trial = np.full(vin.shape, 512)
 
         for step in FAST_STEPS:
@@ -85,11 +89,42 @@ class Converter:
 
 
 @dataclass
+class SampledNoise:
+    """Front-end noise on VIN as the tracking array samples it, rms volts of each channel against temperature."""
+    temperatures: np.ndarray
+    ptat: np.ndarray
+    vbe: np.ndarray
+    ptat_low: np.ndarray = None
+    vbe_low: np.ndarray = None
+
+    def __post_init__(self):
+        self.temperatures = np.asarray(self.temperatures, dtype=float)
+        order = np.argsort(self.temperatures)
+        self.temperatures = self.temperatures[order]
+        self.ptat = np.asarray(self.ptat, dtype=float)[order]
+        self.vbe = np.asarray(self.vbe, dtype=float)[order]
+        if self.ptat_low is not None:
+            self.ptat_low = np.asarray(self.ptat_low, dtype=float)[order]
+            self.vbe_low = np.asarray(self.vbe_low, dtype=float)[order]
+        if len(np.unique(self.temperatures)) != len(self.temperatures) or len(self.temperatures) < 2:
+            raise ValueError(f"the noise needs two or more distinct temperatures, not {self.temperatures.tolist()}")
+        if not (np.all(np.isfinite(self.ptat)) and np.all(np.isfinite(self.vbe))
+                and np.all(self.ptat >= 0) and np.all(self.vbe >= 0)):
+            raise ValueError("the noise figures must be finite and not negative")
+
+    def at(self, temperature):
+        """Each channel's sigma at the reading's temperature, straight between the simulated ones."""
+        return (np.interp(temperature, self.temperatures, self.ptat),
+                np.interp(temperature, self.temperatures, self.vbe))
+
+
+@dataclass
 class FrontEnd:
-    """VPTAT and VBE against temperature at each of the three supplies."""
+    """VPTAT and VBE against temperature at each of the three supplies, and the noise that the array samples."""
     temperatures: np.ndarray
     vptat: dict
     vbe: dict
+    noise: SampledNoise = None
 
     def __post_init__(self):
         self._vptat = {supply: CubicSpline(self.temperatures, values) for supply, values in self.vptat.items()}
@@ -121,7 +156,8 @@ def trimmed(mu, cold, hot):
 
 def pair(converter, frontend, supply, temperature, rng):
     vptat, vbe = frontend.at(supply, temperature)
-    return converter.convert(vptat, rng), converter.convert(vbe, rng)
+    ptat_noise, vbe_noise = frontend.noise.at(temperature) if frontend.noise is not None else (0.0, 0.0)
+    return converter.convert(vptat, rng, ptat_noise), converter.convert(vbe, rng, vbe_noise)
 
 
 @dataclass

@@ -83,6 +83,92 @@ def test_fast_error_beyond_the_window_shows():
     assert np.max(np.abs(codes - np.floor(vin / LSB + 1e-9))) >= 4
 
 
+class Counting:
+    """Stands in for the generator and counts its draws, each of which is +1."""
+
+    def __init__(self):
+        self.shapes = []
+
+    def standard_normal(self, shape):
+        self.shapes.append(tuple(shape))
+        return np.ones(shape)
+
+
+def test_input_noise_spreads_codes_by_sigma():
+    # 2 LSB rms on a fixed input mid-code: floor codes spread by sqrt(2^2 + 1/12) LSB
+    vin = np.full(40000, 300.5 * LSB)
+    codes = ideal_converter().convert(vin, np.random.default_rng(1), 2 * LSB)
+    assert np.std(codes) == pytest.approx(np.sqrt(4 + 1 / 12), rel=0.03)
+    assert np.mean(codes) == pytest.approx(300, abs=0.05)
+
+
+def test_input_noise_is_drawn_once_a_conversion():
+    rng = Counting()
+    vin = np.array([100.5, 600.5]) * LSB
+    codes = ideal_converter().convert(vin, rng, 3 * LSB)
+    # one draw for the whole search, so +1 sigma moves each code by 3, not by 3 for every decision
+    assert rng.shapes == [(2,)]
+    assert codes.tolist() == [103, 603]
+
+
+def test_comparator_noise_is_drawn_on_every_decision():
+    rng = Counting()
+    ideal_converter(fast_noise=LSB, low_noise_noise=LSB).convert(np.array([100.5 * LSB]), rng, 3 * LSB)
+    assert len(rng.shapes) == 1 + 5 + 6
+
+
+def test_zero_input_noise_leaves_the_codes():
+    vin = np.arange(0.1, 0.9, 0.37 * LSB)
+    converter = ideal_converter(fast_noise=2 * LSB, low_noise_noise=0.5 * LSB)
+    plain = converter.convert(vin, np.random.default_rng(5))
+    silent = converter.convert(vin, np.random.default_rng(5), 0.0)
+    assert np.array_equal(plain, silent)
+
+
+def test_zero_noise_table_leaves_the_reading():
+    frontend = ideal_frontend()
+    converter = ideal_converter(low_noise_noise=0.3 * LSB)
+    plain = model.temperature_error(converter, frontend, seed=7)
+    frontend.noise = model.SampledNoise([-40.0, 125.0], [0.0, 0.0], [0.0, 0.0])
+    silent = model.temperature_error(converter, frontend, seed=7)
+    for supply in model.SUPPLIES:
+        assert np.array_equal(plain.ptat_codes[supply], silent.ptat_codes[supply])
+        assert np.array_equal(plain.vbe_codes[supply], silent.vbe_codes[supply])
+
+
+def test_front_end_noise_reaches_the_reading():
+    frontend = ideal_frontend()
+    quiet = model.temperature_error(ideal_converter(), frontend, seed=3).worst_degc
+    frontend.noise = model.SampledNoise([-40.0, 125.0], [1e-3, 1e-3], [0.1e-3, 0.1e-3])
+    noisy = model.temperature_error(ideal_converter(), frontend, seed=3).worst_degc
+    # 1 mV rms is about one code on D_PTAT, and the worst of 4953 readings lies near four sigma
+    assert noisy > quiet + 0.5
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_noise_interpolates_in_temperature(order):
+    temperatures = np.array([-40.0, 27.0, 125.0])[order]
+    ptat = np.array([0.8e-3, 1.0e-3, 1.2e-3])[order]
+    vbe = np.array([0.10e-3, 0.15e-3, 0.16e-3])[order]
+    noise = model.SampledNoise(temperatures, ptat, vbe)
+    assert noise.at(-40.0) == pytest.approx((0.8e-3, 0.10e-3))
+    assert noise.at(125.0) == pytest.approx((1.2e-3, 0.16e-3))
+    assert noise.at(76.0) == pytest.approx((1.1e-3, 0.155e-3))
+    ptat_sigma, vbe_sigma = noise.at(np.array([-6.5, 27.0]))
+    assert ptat_sigma.tolist() == pytest.approx([0.9e-3, 1.0e-3])
+
+
+@pytest.mark.parametrize("temperatures, ptat", [
+    ([27.0], [1e-3]),
+    ([27.0, 27.0], [1e-3, 1e-3]),
+    ([-40.0, 125.0], [1e-3, float("nan")]),
+    ([-40.0, 125.0], [1e-3, -1e-3]),
+])
+def test_bad_noise_table_fails(temperatures, ptat):
+    with pytest.raises(ValueError):
+        model.SampledNoise(temperatures, ptat, [0.0] * len(ptat))
+
+
 def test_measured_weights_set_the_levels():
     weights = 2.0 ** np.arange(10)
     weights[9] += 0.5
