@@ -133,8 +133,19 @@ def channel_noise(includes, folder, supply, temperature, channel):
     # TOP and VCM start at mid-reference, as in the sampling bench, and the comparator's latch at a decision
     held = (initial_conditions(frontend, "") + ".ic v(outp)={vdd} v(outn)=0\n"
             + ".nodeset v(top)={vref/2} v(vcm)={vref/2}\n")
-    run_stage(includes, folder, "noise_start", settings | {"stage": 0}, held)
-    nodes = start_nodes(folder / "noise_start")
+
+    # The starting solution is taken with the channel selected. On one mismatch sample at ss and -40 degC it did not
+    # converge with VBE selected, so the other channel's then serves, and stage 1 moves VIN across.
+    failures = []
+    for level in (settings["level"], supply - settings["level"]):
+        try:
+            run_stage(includes, folder, "noise_start", settings | {"stage": 0, "level": level}, held)
+            nodes = start_nodes(folder / "noise_start")
+            break
+        except BenchError as error:
+            failures.append(str(error))
+    else:
+        raise BenchError(f"noise {label}: no starting solution with either channel selected: {'; '.join(failures)}")
 
     nodesets = ".nodeset\n" + "".join(f"+ v({name})={value:.10g}\n" for name, value in nodes.items())
     text = run_stage(includes, folder, "noise", settings | {"stage": 1}, nodesets)

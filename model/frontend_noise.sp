@@ -67,8 +67,10 @@ Vanchor_bias anchor_bias 0 {bias_start}
 option temp = $&noise_temp_cs
 
 * Stage 0: the transient's starting solution, with the front end and the comparator's latch held by .ic, converges
-* where a plain .op of this deck does not. Its first row gives the nodesets of stage 1.
+* where a plain .op of this deck does not. Its first row gives the nodesets of stage 1. The transient op is off, so a
+* start that does not converge fails at once.
 if stage_cs = 0
+  optran 1 1 1 0 1u 0
   set wr_vecnames
   set wr_singlescale
   set wr_precision = 10
