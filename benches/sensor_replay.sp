@@ -4,8 +4,10 @@ saftemp controller on transistors, replaying the first pair of the whole-sensor 
 
 * reltol 1e-3 alone stops at a clock edge, and abstol 1e-10 lets it through at half the time of reltol 1e-4. With the
 * clock gate in the netlist abstol 1e-10 stopped at 2.75 us with a timestep too small, and 1e-11 went through
-* until the array's rails changed the recorded answer; that one stopped at 3.15 us, and 1e-12 goes through.
-.options method=gear reltol=1e-3 abstol=1e-12
+* until the array's rails changed the recorded answer; that one stopped at 3.15 us, and 1e-12 went through. With the
+* answer of the low-noise front end 1e-12 stopped at 3.15 us and 1e-13 at 2.75 us. The 1 TOhm shunts of the
+* whole-sensor deck take it through.
+.options method=gear reltol=1e-3 abstol=1e-12 rshunt=1e12
 
 * controller supply, measured for power; the loads sit on their own
 * The rails are ideal sources: the replay only counts charge, and a rail behind 1 Ohm and 100 pF stopped the run with
