@@ -40,10 +40,11 @@ Xcmp top vcm clock mode outp outn vdd 0 comparator
 Rtop top vcm 1G
 
 .param vcm = 0.6
-* The 1 TOhm shunt on every node gives the inner nets of the switches' NOR stacks, which float with these static
-* inputs, a DC path. Without it the operating point failed at slow_hot with KLU and at slow_cold with Sparse. With
-* the plate rails in the array, KLU went to NaN at fast_hot while Sparse with the shunt converged everywhere.
-.options method=gear reltol=1e-4 rshunt=1e12
+* The 100 GOhm shunt on every node gives the inner nets of the switches' NOR stacks, which float with these static
+* inputs, a DC path. Without a shunt the operating point failed at slow_hot with KLU and at slow_cold with Sparse.
+* With the plate rails in the array, KLU went to NaN at fast_hot. 1 TOhm fell to ngspice's transient op on one
+* mismatch sample at fast_hot and one at slow_hot, and 100 GOhm moves no bit weight by more than 0.01 LSB.
+.options method=gear reltol=1e-4 rshunt=1e11
 
 .control
 let vdd = vdd_cs
