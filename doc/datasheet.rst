@@ -83,6 +83,8 @@ Operating conditions
      -
      - MHz
 
+VDD is a static level within this range; ripple on VDD is not covered by these results.
+
 RST_N must be released only once VDD and VREF are in range. The comparator evaluates while CLK is low, and a
 low-noise decision must end within that 50 ns phase, so the clock must not run faster or with a shorter low phase.
 The first eight pairs after reset (25.6 us) are not flagged VALID, because the PTAT core may still be settling and the
