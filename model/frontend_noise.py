@@ -121,33 +121,8 @@ def run_stage(includes, folder, name, settings, lines):
     return simulate(deck(title, body, [*includes, folder / f"{name}.spice"], folder, name), folder)
 
 
-def channel_noise(includes, folder, supply, temperature, channel):
-    """RMS noise of one channel on VIN in the band and below it, at one temperature."""
-    label = f"{channel}_{'minus' if temperature < 0 else 'plus'}{abs(temperature):.0f}"
-    folder = folder / "noise" / label
-    folder.mkdir(parents=True, exist_ok=True)
-    frontend = operating_point(includes, folder, temperature)
-    settings = {"noise_temp": temperature, "level": supply if channel == "vptat" else 0.0,
-                **{f"{node}_start": frontend[node] for node in ("gp", "vq1", "vr1", "bias")}}
-
-    # TOP and VCM start at mid-reference, as in the sampling bench, and the comparator's latch at a decision
-    held = (initial_conditions(frontend, "") + ".ic v(outp)={vdd} v(outn)=0\n"
-            + ".nodeset v(top)={vref/2} v(vcm)={vref/2}\n")
-
-    # The starting solution is taken with the channel selected. On one mismatch sample at ss and -40 degC it did not
-    # converge with VBE selected, so the other channel's then serves, and stage 1 moves VIN across.
-    failures = []
-    for level in (settings["level"], supply - settings["level"]):
-        try:
-            run_stage(includes, folder, "noise_start", settings | {"stage": 0, "level": level}, held)
-            nodes = start_nodes(folder / "noise_start")
-            break
-        except BenchError as error:
-            failures.append(str(error))
-    else:
-        raise BenchError(f"noise {label}: no starting solution with either channel selected: {'; '.join(failures)}")
-
-    nodesets = ".nodeset\n" + "".join(f"+ v({name})={value:.10g}\n" for name, value in nodes.items())
+def measured(includes, folder, settings, nodesets, temperature, channel, label):
+    """Stage 1 from the given nodesets, checked, as the band and low-band figures of its spectrum."""
     text = run_stage(includes, folder, "noise", settings | {"stage": 1}, nodesets)
     found = figures(text, NOISE_FIGURES, f"noise {label}")
     checked(found, temperature, channel, f"noise {label}")
@@ -158,6 +133,46 @@ def channel_noise(includes, folder, supply, temperature, channel):
         raise BenchError(f"noise {label}: the spectrum integrates to {whole:.6g} Vrms against the deck's "
                          f"{found['noise_total_vrms']:.6g}")
     return band_rms(frequencies, density, *BAND), band_rms(frequencies, density, *LOW_BAND)
+
+
+def channel_noise(includes, folder, supply, temperature, channel):
+    """RMS noise of one channel on VIN in the band and below it, at one temperature."""
+    label = f"{channel}_{'minus' if temperature < 0 else 'plus'}{abs(temperature):.0f}"
+    folder = folder / "noise" / label
+    folder.mkdir(parents=True, exist_ok=True)
+    frontend = operating_point(includes, folder, temperature)
+    settings = {"noise_temp": temperature, "level": supply if channel == "vptat" else 0.0,
+                **{f"{node}_start": frontend[node] for node in ("gp", "vq1", "vr1", "bias")}}
+
+    # Stage 1 straight from the front end's own operating point, TOP and VCM at mid-reference as in the sampling
+    # bench and the comparator's latch at a decision. It converged on a mismatch sample at tt and -40 degC where
+    # stage 0 did not.
+    failures = []
+    direct = (".nodeset " + " ".join(f"v({node})={value:.10g}" for node, value in frontend.items()) + "\n"
+              + ".nodeset v(outp)={vdd} v(outn)=0 v(top)={vref/2} v(vcm)={vref/2}\n")
+    try:
+        return measured(includes, folder, settings, direct, temperature, channel, label)
+    except BenchError as error:
+        failures.append(str(error))
+
+    # Otherwise every net of stage 0's solution, with the front end and the latch held by .ic. That start is taken
+    # with the channel selected, and on one mismatch sample at ss and -40 degC it did not converge with VBE selected,
+    # so the other channel's then serves, and stage 1 moves VIN across.
+    held = (initial_conditions(frontend, "") + ".ic v(outp)={vdd} v(outn)=0\n"
+            + ".nodeset v(top)={vref/2} v(vcm)={vref/2}\n")
+    for level in (settings["level"], supply - settings["level"]):
+        try:
+            run_stage(includes, folder, "noise_start", settings | {"stage": 0, "level": level}, held)
+            nodes = start_nodes(folder / "noise_start")
+            break
+        except BenchError as error:
+            failures.append(str(error))
+    else:
+        raise BenchError(f"noise {label}: no operating point from the front end's nor from either channel's "
+                         f"starting solution: {'; '.join(failures)}")
+
+    nodesets = ".nodeset\n" + "".join(f"+ v({name})={value:.10g}\n" for name, value in nodes.items())
+    return measured(includes, folder, settings, nodesets, temperature, channel, label)
 
 
 def units():

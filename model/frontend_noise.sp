@@ -2,7 +2,8 @@ saftemp front end: noise on VIN as the tracking array samples it, one channel at
 
 * model/frontend_noise.py puts ahead of this body: noise_temp, stage, level (SEL, so the channel) and the front end's
 * own operating point at noise_temp (gp_start, vq1_start, vr1_start, bias_start), then .ic lines for stage 0 or
-* .nodeset lines for stage 1.
+* .nodeset lines for stage 1. Stage 1 starts from the front end's operating point, and stage 0 runs only where that
+* does not converge.
 .csparam noise_temp_cs = {noise_temp}
 .csparam stage_cs = {stage}
 .csparam level_cs = {level}
