@@ -6,7 +6,8 @@ kit's model cards. Nothing was simulated in either review. The first cut was the
 circuits, with short simulations, and the changed verification plan that followed was read once more. Each finding
 below gives the failing case, its severity, what we changed, and the bench or test that now covers it. R1 to R7 come
 from the first review, S1 to S5 from the second, T1 to T6 from the review of the first cut and V1 to V4 from the
-review of the changed plan.
+review of the changed plan. H1 to H4 and P2 to P6 come from the review of the landed sign-off, and N1 from an
+analysis of a single reading's noise.
 
 First review
 ------------
@@ -315,3 +316,8 @@ is still open.
      - minor
      - One whole five-corner CI run is timed, and every bench time is printed.
      - .ci/run prints the bench times and the total.
+   * - N1
+     - One pair's reading carried about 1 mV rms of front-end noise, missing 3.0 degC on slow and fast samples.
+     - major
+     - Weak-inversion amplifier pair and a gate filter on the output legs.
+     - temp_error_mismatch_corners and the model's noise deck.
