@@ -158,17 +158,20 @@ def main(argv=None):
         print(f"budget: no model_inputs.json under {args.runs}", file=sys.stderr)
         return 1
     print(f"readout weight a = {model.READOUT_WEIGHT}")
-    samples = []
+    samples = {}
     for path in paths:
         data, frontend, converter = load(path)
         if data["seed"]:
-            samples.append((data, frontend, converter))
+            samples.setdefault(data["corner"], []).append((data, frontend, converter))
             continue
         for name, value in corner_shares(data, frontend, converter).items():
             print(f"{data['corner']} {name} = {value:.4g}")
-    if len(samples) > 1:
-        for name, value in spread(samples).items():
-            print(f"samples {name} = {value:.4g}")
+
+    # each corner's samples apart, because the process corner moves VPTAT far more than mismatch does
+    for corner, group in samples.items():
+        if len(group) > 1:
+            for name, value in spread(group).items():
+                print(f"samples_{corner} {name} = {value:.4g}")
     return 0
 
 
