@@ -9,12 +9,13 @@ SR latch. Its first five decisions of a conversion run in fast mode, where the i
 parasitics, and its last six in low-noise mode, where cap_cmim is switched onto those nodes.
 
 A conversion pair gives D_PTAT and D_VBE. The host forms mu = a D_PTAT / (D_VBE + a D_PTAT) with a = 0.87 for every
-part, which does not depend on the reference, and maps it to temperature with a two-point trim at -40 and 125 degC and
-1.2 V, each point averaged over 16 pairs. For example, at tt, 1.2 V and 27 degC the whole-sensor run gave D_PTAT = 529
-and D_VBE = 721, so mu = 0.390 (schematic, extracted comparator, local sign-off run of 2026-12-26 on commit 08385cf). The weight a is the value that gives the model's smallest error after trim at tt and
-1.2 V, read without quantisation on the recorded typical front end. There the plain ratio (a = 1) leaves 1.30 degC of
-curvature and a = 0.87 leaves 0.21 degC (model, design note Model: the readout weight). The weight that keeps the denominator
-flattest (about 0.66) reads worse than the plain ratio, because D_PTAT itself bends upward with temperature.
+part, which does not depend on the reference, and maps it to temperature with a two-point trim at -40 and 125 degC
+and 1.2 V, each point averaged over 16 pairs. For example, at tt, 1.2 V and 27 degC the whole-sensor run gave
+D_PTAT = 528 and D_VBE = 721, so mu = 0.389 (schematic, extracted comparator, CI run of 2026-12-27 on commit f6980e0). The
+weight a is the value that gives the model's smallest error after trim at tt and 1.2 V, read without quantisation on
+the recorded typical front end. There the plain ratio (a = 1) leaves 1.30 degC of curvature and a = 0.87 leaves 0.21
+degC (model, design note Model: the readout weight). The weight that keeps the denominator flattest (about 0.66)
+reads worse than the plain ratio, because D_PTAT itself bends upward with temperature.
 
 Ports
 -----
@@ -200,8 +201,10 @@ datasheet``). The Netlist column is read from the cells that each bench simulate
 
 - model: the Python model (``model/``), run on block simulations at the same corner or mismatch sample. Its
   bench sweeps the front end's schematic over -40 to 125 degC at 1.08, 1.2 and 1.32 V, measures the array's bit
-  weights, bisects the extracted comparator's threshold in each mode and takes its noise estimates, and at each
-  corner runs a whole-sensor pair of its own to compare codes. The document Error budget gives each source's share.
+  weights, bisects the extracted comparator's threshold in each mode, and runs a .noise of the front end with the
+  input mux and the tracking array at -40 and 125 degC for the noise that each conversion samples. At each corner
+  it also takes the comparator's noise estimates and runs a whole-sensor pair of its own to compare codes. The
+  document Error budget gives each source's share.
 - schematic: the hand-written subcircuits with junction areas and estimated wire loads.
 - extracted: the comparator's layout, extracted by Magic (capacitance only).
 - schematic, extracted comparator: every block on its schematic except the comparator. In the whole-sensor bench the
@@ -210,12 +213,14 @@ datasheet``). The Netlist column is read from the cells that each bench simulate
   layout rule measurements, which simulate no SPICE netlist.
 
 The noise of the low-noise mode is an estimate, from the integration charge and a .noise of the input pair, because
-ngspice's devices are silent in a transient. A stretch row gates nothing. A row listed as an open item is still run
-and printed, and it is either pending or missed.
+ngspice's devices are silent in a transient. A reading is one pair, so it also carries the noise that VPTAT and VBE
+hold when the array samples them, up to 375 uVrms on VPTAT at 125 degC and 0.52 degC at three sigma on the reading
+(model, slow corners). The model draws it on every conversion, so the temperature error rows hold for a single
+reading. A stretch row gates nothing. A row listed as an open item is still run and printed, and it is either
+pending or missed.
 
-The sensor's rows come from the local ``signoff run signoff/saftemp.toml`` of 2026-12-26 on commit 08385cf, at all
-five corners. That run also reported the drawn core's locked limits as missing and the sampling row's open item as
-stale; both were fixed in the next commits, and neither touched a circuit or a bench.
+Both tables come from the CI run of 2026-12-27 on commit f6980e0 (``.ci/run`` in a fresh clone with an empty HOME),
+at all five corners, with SIGNOFF PASS on both configurations.
 
 Sensor
 ~~~~~~
@@ -258,17 +263,18 @@ Temperature error and codes
    :width: 100 %
 
    Error of the reading after the two-point trim against temperature, at each corner and supply, from the model.
-   Made by ``make model-plots`` from the model runs of the local ``signoff run signoff/saftemp.toml`` of
-   2026-12-26 on commit 08385cf.
+   Made by ``make model-plots`` from the model runs of the CI run of 2026-12-27 on commit f6980e0. Each point is
+   one pair's reading with the front end's noise drawn.
 
 .. figure:: codes.png
    :width: 100 %
 
    D_PTAT (solid) and D_VBE (dashed) against temperature at each corner and supply, from the model and the same run.
 
-The error is largest at the fast corners, where the curvature left by the weighted ratio and the supply add, and the
-curves step by one code, about 0.4 degC, along the way. At both fast corners the 1.08 V curve falls about 1 degC low
-between 50 and 125 degC, while the 1.32 V curve rises above the others near 125 degC.
+The curves scatter by about 0.2 degC rms around their trend, from the front end's noise and the one-code steps of
+about 0.4 degC. The error is largest at the fast corners, where the curvature left by the weighted ratio and the
+supply add. There the 1.08 V curves run about 1.2 degC low between 50 and 120 degC, and the worst reading is
+1.80 degC at fast_cold. The slow corners' curves stay up to about 0.8 degC above zero.
 
 Layout
 ------

@@ -27,7 +27,10 @@ narrowed VPTAT's band before the array sampled it, and most of the noise lay bet
   cap_cmim to VDD and the Miller capacitor is 5.2 pF.
 
 VPTAT now carries 0.25 to 0.30 mV rms at -40 degC and 0.34 to 0.36 mV at 125 degC (model deck at tt, slow and fast,
-local run of 45e5dc6). The whole sensor at tt read 1 LSB of code error and 86.96 uW, as before.
+local run of 45e5dc6). The whole sensor at tt read 1 LSB of code error and 86.96 uW, as before. In the CI run of
+f6980e0 one pair read 1.80 degC at worst over the corners (fast_cold), and the mismatch samples 1.66 degC at tt,
+1.59 degC at slow_hot and 2.55 degC at fast_hot (sample 3), each with the front end's noise drawn on every
+conversion (model).
 
 ## Attempts
 
