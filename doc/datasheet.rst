@@ -234,8 +234,9 @@ Drawn comparator
 
 The low-noise mode misses its noise stretch goal of 80 uVrms at tt (88.5 uVrms), slow_hot (102.9 uVrms), fast_cold
 (81.7 uVrms) and fast_hot (133.2 uVrms). The analog part draws 107 uW at fast_hot (schematic, same run), where the
-power row is not judged. Outside these runs, ``make crossings`` met every row at four more corners (see the document
-Crossings of the ranges).
+power row is not judged. Outside these runs, ``make crossings`` met every row at four more corners at their own
+supplies, and missed our own row on the sampled charge by 0.014 LSB at ff MOS, wcs passives, 27 degC and 1.08 V,
+where the sign-off does not judge it (see the document Crossings of the ranges).
 
 Comparator decision time
 ------------------------

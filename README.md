@@ -53,14 +53,15 @@ over the corners tt, slow_hot, slow_cold, fast_cold and fast_hot unless a corner
 | the same on 10 mismatch samples at each hot corner (our own row) | 3.0 degC | 2.55 degC (1.59 at slow_hot) | fast_hot, sample 3 | model |
 | model codes against the whole sensor's | 2 LSB | 1 LSB | tt and slow_hot | model against schematic, extracted comparator |
 
-Beside the rows, the front end draws 39.3 uA at tt, and the analog part draws 107 uW at fast_hot, where the power row
-is not judged. As the array samples them, VPTAT carries 254 to 298 uVrms of the front end's own noise at -40 degC and
-338 to 375 uVrms at 125 degC over the corners and samples, and VBE 99 to 195 uVrms (model deck, schematic). The
-low-noise stretch goal of 80 uVrms is met only at slow_cold (66.0 uVrms). In the sensor run at fast_hot TOP - VCM
-moved 0.43 mV from the sampling instant to the last decision, and VALID stayed low over both pairs, which fall in the
-warm-up. `make crossings` met every row at four more corners, among them ff at 1.08 V and tt at 125 degC (see the
-document Crossings of the ranges), in a run on an earlier front end that has not been repeated since. Everything not
-yet met or not yet built is listed in `signoff/pending`.
+Beside the rows, the front end draws 39.3 uA at tt, and the analog part draws 107 uW at fast_hot, where the power
+row is not judged. As the array samples them, VPTAT carries 254 to 298 uVrms of the front end's own noise at -40
+degC and 338 to 375 uVrms at 125 degC over the corners and samples, and VBE 99 to 195 uVrms (model deck, schematic).
+The low-noise stretch goal of 80 uVrms is met only at slow_cold (66.0 uVrms). In the sensor run at fast_hot TOP -
+VCM moved 0.43 mV from the sampling instant to the last decision, and VALID stayed low over both pairs, which fall
+in the warm-up. `make crossings` met every row at four more corners at their own supplies, among them ff at 1.08 V
+and tt at 125 degC, and missed the sampled charge of our own row by 0.014 LSB at ff MOS, wcs passives, 27 degC and
+1.08 V, where the sign-off does not judge it (run of 2026-12-27 on f6980e0, schematic with the extracted comparator,
+see the document Crossings of the ranges). Everything not yet met or not yet built is listed in `signoff/pending`.
 
 The temperature error comes from the Python model in `model/`. At each corner and mismatch sample its bench sweeps
 the front end's schematic from -40 to 125 degC at 1.08, 1.2 and 1.32 V, measures the array's ten bit weights, bisects
