@@ -16,11 +16,10 @@ with temperature (model, design note Model: the readout weight).
 The figures come from the Python model (``model/``), run on block simulations at the same corner or mismatch sample
 (``model/bench.py``) in the CI run of 2026-12-27 on commit f6980e0 (``.ci/run`` in a fresh clone), at the five
 corners, on 20 mismatch samples at tt and on 10 at each of slow_hot and fast_hot, unless a line names a testbench of
-its own. ``make error-budget`` prints the model's lines
-from the block figures that this run saved (``model/budget.py``), and ``make model-records`` prints the code linearity
-and the error against temperature at each supply (``model/records.py``, recorded in the document Model records). A
-line is the largest change that its source alone makes to a reading, over the temperature range and the supplies, at
-the worst corner.
+its own. ``make error-budget`` prints the model's lines from the block figures that this run saved
+(``model/budget.py``), and ``make model-records`` prints the code linearity and the error against temperature at each
+supply (``model/records.py``, recorded in the document Model records). A line is the largest change that its source
+alone makes to a reading, over the temperature range and the supplies, at the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +40,7 @@ the worst corner.
        testbench inside the model bench). That is 0.14 LSB.
      - A Gaussian draw with a fixed seed on every low-noise decision at the corners, and the fast-mode estimate
        (272 to 477 uVrms) on every fast one. Mismatch samples run without the comparator's noise, because mismatch
-       hardly moves it and its decks would take the sample past its minute.
+       hardly moves it and its two decks take about a minute of a core.
    * - Front-end noise
      - 0.52 degC at 3 sigma (slow corners)
      - The noise that VPTAT and VBE carry as the array samples them, from a .noise of the front end with the input
@@ -57,7 +56,7 @@ the worst corner.
        moves the reading at 27 degC by 0.96 degC (extracted, counted bisection in the comparator_offset testbench
        inside the model bench). It is common to both codes, so the trim removes nearly all of it.
      - The threshold of each mode on every decision, referred to VIN through the measured attenuation from the
-       bottom plates to TOP (0.974 to 0.978).
+       bottom plates to TOP (0.971 to 0.976).
    * - Amplifier offset, npn area and resistor spread on VPTAT
      - in the sample total
      - Before trim, VPTAT spreads by 23.3 mV sigma at 27 degC and 1.2 V over the 20 samples at tt, 9.9 degC, and by
@@ -88,9 +87,10 @@ the worst corner.
      - Every trial level from the ten measured bit weights.
    * - Sampling and settling
      - not in the model
-     - The array holds at most 0.18 LSB more than the source at the last decision (slow_hot), 0.13 LSB at
-       slow_cold and 0.07 LSB at fast_hot (sampling testbench, schematic with the extracted comparator). At
-       0.43 degC an LSB that is up to 0.08 degC.
+     - The charge that the array holds at the last decision differs from the source by at most 0.18 LSB
+       (slow_hot), 0.13 LSB at slow_cold and 0.07 LSB at fast_hot (sampling testbench, schematic with the
+       extracted comparator). At 0.43 degC an LSB that is up to 0.08 degC. Outside the sign-off's corners it
+       reached 0.26 LSB at ff MOS, wcs passives, 27 degC and 1.08 V (document Crossings of the ranges).
      - The model converts the unloaded DC voltages. The whole-sensor pair that it is compared with includes the
        sampling, and the two agree within 1 LSB at every corner.
    * - Total
@@ -113,9 +113,9 @@ and the low-noise search covers a 64-code window that starts 16 codes below it, 
 mV) is repaired exactly. The fast errors that the window must cover are the mode offset difference (3.80 mV, worst of
 20 mismatch samples at slow_hot, extracted, row mode_offset_difference of the same run), the DAC's kickback into TOP
 (up to 1.5 mV in the capacitive testbench of the design note Fast decisions off by 10 mV in the whole sensor,
-schematic) and the fast-mode noise at 4.5 sigma (429 uVrms at slow_hot, so 1.9 mV, extracted estimate). Together they
-reach about 7.2 mV. A window of 32 codes with five low-noise decisions would repair only 7.8 mV, which leaves almost
-no margin, while the 64-code window leaves about 8.4 mV. The unit tests of the model check that fast errors of up to 8
+schematic) and the fast-mode noise at 4.5 sigma (477 uVrms at fast_hot, so 2.1 mV, extracted estimate). Together they
+reach about 7.4 mV. A window of 32 codes with five low-noise decisions would repair only 7.8 mV, which leaves almost
+no margin, while the 64-code window leaves about 8.2 mV. The unit tests of the model check that fast errors of up to 8
 LSB, fixed or drawn at random for each decision, leave every code within 1 LSB.
 
 The sixth low-noise decision costs no conversion time, because every decision has its own 100 ns clock cycle and a

@@ -86,22 +86,23 @@ make run      # the whole sensor at typical: both codes, mu, power and the sampl
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, builds the netlists and the comparator's layout from source,
-runs `make check`, and prints the open items, the time of each bench and that of the fault batch. `make crossings`
+Both commands set themselves up on first use: they install the Python packages of `requirements.txt` into
+`build/venv` and build the netlists and the comparator's layout from source. `.ci/run` also checks for the system's
+tools, runs `make check`, and prints the open items, the time of each bench and that of the fault batch. `make crossings`
 runs each block's shortest bench, the sampling bench and the whole sensor where process, passives, supply and
 temperature cross, outside CI. `make plots` draws the datasheet's plot of the comparator's decision time from a
 sweep of its own, also outside CI. After a `signoff run`, `make error-budget` and `make model-records` print the
 model's error budget and its longer records (code linearity, error against temperature at each supply) from the block
 figures that the model bench saved, and `make model-plots` draws its two plots.
 
-In the whole-sensor bench the controller runs as its gate-level netlist in Icarus through ngspice's d_cosim, with its
-port cells on transistors, and at tt its transistor netlist replays the first pair alone for its power and for a
-cycle-by-cycle comparison with the logic. The bench took 9.1 minutes of one core at slow_hot alone, and in
-the CI run of f6980e0, with ten benches on eight cores, 13.9 to 14.7 minutes a corner and 21.7 at tt with the
-replay, which is over its budget of 10. The model bench took 17.3 to 18.7 minutes a corner in that run, over its
-budget of 8 because its whole-sensor run covers both pairs, and a mismatch sample 31 s on up to four threads alone
-(1.8 minutes of CPU). That CI run's `make check` took 37 minutes against 30. All three are listed in the open
-items.
+In the whole-sensor bench the controller runs as its gate-level netlist in Icarus through ngspice's d_cosim, with
+its port cells on transistors, and at tt its transistor netlist replays the first pair alone for its power and for a
+cycle-by-cycle comparison with the logic. The bench took 9.1 minutes of one core at slow_hot alone and 14.8 at tt
+with the replay (`make run`), and in the CI run of f6980e0, with ten benches on eight cores, 13.9 to 14.7 minutes a
+corner and 21.7 at tt with the replay, which is over its budget of 10. The model bench took 17.3 to 18.7 minutes a
+corner in that run, over its budget of 8 because its whole-sensor run covers both pairs, and a mismatch sample 31 s
+on up to four threads alone (1.8 minutes of CPU). That CI run's `make check` took 37 minutes against 30. All three
+are listed in the open items.
 
 ## Layout of the project
 
