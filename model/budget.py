@@ -167,7 +167,7 @@ def main(argv=None):
         for name, value in corner_shares(data, frontend, converter).items():
             print(f"{data['corner']} {name} = {value:.4g}")
 
-    # each corner's samples apart, because the process corner moves VPTAT far more than mismatch does
+    # each corner's samples apart, so that a spread is the mismatch at one corner
     for corner, group in samples.items():
         if len(group) > 1:
             for name, value in spread(group).items():
