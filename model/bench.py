@@ -126,12 +126,16 @@ def write_inputs(path, corner, seed, frontend, converter):
     path.write_text(json.dumps(inputs, indent=1))
 
 
-def agreement(converter, frontend, folder, includes, supply, reference, temperature):
-    """Largest code difference between the model and the transistors over the pair that the sensor bench reads."""
+def transistor_pair(folder, includes, supply, reference, temperature):
+    """The whole sensor's codes of the pair that the sensor bench reads, from a run of the model bench's own."""
     pair_folder = folder / "pair"
     pair_folder.mkdir(exist_ok=True)
     waves = sensor.logic_run(pair_folder, includes, temperature)
-    seen = measure.figures(waves, supply, reference)
+    return measure.figures(waves, supply, reference)
+
+
+def agreement(converter, frontend, seen, supply, temperature):
+    """Largest code difference between the model and the transistors over the pair that the sensor bench reads."""
     # Devices are silent in a transient, so the model's codes for this comparison are noise-free.
     quiet = model.Converter(converter.array, model.Comparator(converter.comparator.fast_threshold,
                                                               converter.comparator.low_noise_threshold),
@@ -156,8 +160,10 @@ def main():
 
     # The block decks are independent and run side by side, each ngspice on one thread. On its own core the model's
     # planted fault took 18 minutes for its 20 samples. The four noise runs take the threads that the sweep and the
-    # bit weights free, while the thresholds' bisection runs on.
-    with ThreadPoolExecutor(3) as pool:
+    # bit weights free, while the thresholds' bisection runs on. At a corner the whole-sensor pair needs none of the
+    # block figures and takes most of the bench's time, so it starts at once on a thread of its own.
+    with ThreadPoolExecutor(1) as pair_pool, ThreadPoolExecutor(3) as pool:
+        pair = None if sample else pair_pool.submit(transistor_pair, folder, includes, supply, reference, temperature)
         sweep = pool.submit(frontend_sweep, includes, folder)
         weights = pool.submit(array_weights, includes, folder)
         thresholds = pool.submit(comparator_figures, includes, folder, not sample)
@@ -179,8 +185,8 @@ def main():
               "vbe_noise_uvrms": float(frontend.noise.at(temperature)[1]) * 1e6,
               "attenuation": array.attenuation,
               "msb_weight_error_lsb": array.weights[9] - 512}
-    if not sample:
-        result |= agreement(converter, frontend, folder, includes, supply, reference, temperature)
+    if pair is not None:
+        result |= agreement(converter, frontend, pair.result(), supply, temperature)
 
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

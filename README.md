@@ -100,9 +100,9 @@ its port cells on transistors, and at tt its transistor netlist replays the firs
 cycle-by-cycle comparison with the logic. The bench took 9.1 minutes of one core at slow_hot alone and 14.8 at tt
 with the replay (`make run`), and in the CI run of f6980e0, with ten benches on eight cores, 13.9 to 14.7 minutes a
 corner and 21.7 at tt with the replay, which is over its budget of 10. The model bench took 17.3 to 18.7 minutes a
-corner in that run, over its budget of 8 because its whole-sensor run covers both pairs, and a mismatch sample 31 s
-on up to four threads alone (1.8 minutes of CPU). That CI run's `make check` took 37 minutes against 30. All three
-are listed in the open items.
+corner in that run, and takes 12.6 at slow_cold alone now that its whole-sensor pair runs beside its block decks,
+over its budget of 8 because that run covers both pairs, and a mismatch sample 31 s on up to four threads alone (1.8
+minutes of CPU). That CI run's `make check` took 37 minutes against 30. All three are listed in the open items.
 
 ## Layout of the project
 

@@ -35,3 +35,12 @@ Two changes followed, because the model's planted fault reruns all 20 samples an
 - The front-end sweep, the bit weights and the comparator decks run side by side, each ngspice on one thread.
 
 A mismatch sample then took 32 s at tt, with the same temperature errors (1.215 and 1.015 degC on samples 1 and 2).
+
+## Time-out in CI
+
+The CI run of 9a846cf stopped the model bench at three corners after its 20-minute time-out. At tt the block decks
+took 5.8 minutes beside the other runs, among them the front end's four noise decks, and only then did the
+whole-sensor pair start, which took 14 minutes more. The pair needs none of the block figures, so it now starts at
+once on a thread of its own, and a corner takes about as long as the pair: 12.6 minutes alone at slow_cold, with the
+same figures as before (1.262 degC, agreement 0 LSB). The pair is the sensor bench's logic run, so the model bench now
+has the sensor bench's time-out of 30 minutes. Its CPU time is unchanged, so the budget of 8 minutes stays missed.
